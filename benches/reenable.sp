@@ -1,0 +1,28 @@
+sugar-lift re-enabled with the output still charged
+.include cells/sugar_lift.spice
+.include trim/typical_trim.spice
+.param iload=5u enable_at=1.1u
+.include benches/stimulus.spice
+.save v(xdut.tap) v(xdut.xdivider.t15)
+
+* EN is low for the first 1.1 us with VOUT at 2.80 V, then rises again.
+.ic v(vout)=2.80
+.tran 0.1n 4u
+
+.control
+run
+
+* overshoot above the target after EN rises
+meas tran peak max v(vout) from=1.1u to=4u
+let overshoot_mv = 1000*(peak - 2.80)
+
+* Every 1.8 V device of the divider has its terminals on VSS, VDD, the code
+* lines, the taps or the tree, which lie between VSS and the higher of VDD
+* and the top tap, so that span bounds the voltage across any of them.
+meas tran supply_peak max v(vdd) from=0 to=1.1u
+meas tran tap_peak max v(xdut.xdivider.t15) from=0 to=1.1u
+meas tran selected_peak max v(xdut.tap) from=0 to=1.1u
+let divider_stress_v = max(supply_peak, max(tap_peak, selected_peak))
+print overshoot_mv divider_stress_v
+.endc
+.end

@@ -1,0 +1,2 @@
+* trim code of a test part
+.param trim_code=11

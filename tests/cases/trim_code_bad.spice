@@ -1,0 +1,2 @@
+* no code here
+.param trim_step=18m
