@@ -4,7 +4,7 @@ sugar-lift from enable at code 8 and 25 uA
 .include benches/stimulus.spice
 
 .ic v(vout)=0
-.tran 0.1n 7.1u
+.tran 1n 7.1u
 .control
 run
 set wr_singlescale

@@ -7,7 +7,7 @@ sugar-lift re-enabled with the output still charged
 
 * EN is low for the first 1.1 us with VOUT at 2.80 V, then rises again.
 .ic v(vout)=2.80
-.tran 0.1n 4u
+.tran 1n 4u
 
 .control
 run

@@ -5,14 +5,18 @@ sugar-lift regulating from a preset output
 .include benches/stimulus.spice
 
 * run length
-* The post script needs two whole pump intervals after regulation is seen. One
-* interval is about Cfly (2 VDD - VOUT) over the load plus the divider's 2 uA,
-* 4.8 us at no load, so the run is sized from the load.
+* The preset output sits 10 mV above the target, so the first decision after
+* the enable wait reads high and no start-up burst runs. The run then allows
+* the droop of 15 mV at the load plus the divider's 2 uA, and three and a half
+* pump intervals of Cfly (2 VDD - VOUT) each, because the post script needs two
+* whole intervals after the interval that follows the first toggle (4.2 us an
+* interval at no load).
+.param droop={707p*15m/(iload + 2u)}
 .param interval={12p*max(2*vdd - 2.9, 0.3)/(iload + 2u)}
-.param stop={1.5u + 3.5*interval}
+.param stop={1u + droop + 3.5*interval}
 
 * regulated state
-.ic v(vout)=2.80
+.ic v(vout)=2.81
 
 .tran 1n {stop}
 .control

@@ -5,9 +5,9 @@ sugar-lift start-up from 0 V at the typical-trim code
 .include benches/stimulus.spice
 
 * The post script takes the final mean from a regulated window after the
-* start-up limit, so the run goes 2 us past it.
+* start-up limit, so the run goes 1 us past it.
 .ic v(vout)=0
-.tran 0.1n 7.1u
+.tran 1n 6.1u
 .control
 run
 set wr_singlescale

@@ -1,16 +1,32 @@
 * doubler: cross-coupled charge pump with boosted switch gates, flying and output capacitors
 .subckt doubler VDD VSS VOUT PHA PHB
 
+* phase decode
+* PLATEA is high only while PHA is high and PHB is low, and PLATEB is always its complement.
+* The reset state (both phases low) and any overlap of the phases therefore leave PLATEB
+* high, and no edge ever raises one plate alone. Each side passes one inverter and one gate,
+* so both plates move together whichever phase arrives first.
+xphan PHAN PHA VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xphap PHAN PHA VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xphbn PHBN PHB VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xphbp PHBN PHB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
 * plate driver a
-xprean PREA PHA VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xpreap PREA PHA VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* PREA is NAND(PHA, PHBN)
+xpreana PREA PHA PREAS VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xpreanb PREAS PHBN VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xpreapa PREA PHA VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xpreapb PREA PHBN VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 * about 13.5 pF on each plate
 xdrvan PLATEA PREA VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
 xdrvap PLATEA PREA VDD VDD sky130_fd_pr__pfet_01v8 w=24 l=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58
 
 * plate driver b
-xprebn PREB PHB VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xprebp PREB PHB VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* PREB is NOR(PHB, PHAN)
+xprebna PREB PHB VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xprebnb PREB PHAN VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xprebpa PREBS PHB VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xprebpb PREB PHAN PREBS VDD sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xdrvbn PLATEB PREB VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
 xdrvbp PLATEB PREB VDD VDD sky130_fd_pr__pfet_01v8 w=24 l=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58
 
@@ -19,10 +35,10 @@ xflya FLYA PLATEA sky130_fd_pr__cap_mim_m3_1 w=77.5 l=77.5
 xflyb FLYB PLATEB sky130_fd_pr__cap_mim_m3_1 w=77.5 l=77.5
 
 * charging switch gates
-* KICKA and KICKB swing between VDD and about 2 VDD with no load but two gates, so the
+* KICKA and KICKB swing between VDD and nearly 2 VDD with no load but two gates, so the
 * charging switches keep their drive at start-up, when the flying nodes sink into an empty output.
-xkicka KICKA PLATEA sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
-xkickb KICKB PLATEB sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
+xkicka KICKA PLATEA sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
+xkickb KICKB PLATEB sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
 xkchga VDD KICKB KICKA VDD sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xkchgb VDD KICKA KICKB VDD sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
@@ -33,14 +49,15 @@ xchga VDD KICKB FLYA VDD sky130_fd_pr__nfet_g5v0d10v5 w=40 l=0.5 ad=11.6 as=11.6
 xchgb VDD KICKA FLYB VDD sky130_fd_pr__nfet_g5v0d10v5 w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58
 
 * transfer switch gates
-* GATEA is the top of a 2 pF capacitor on the opposite plate, clamped to VOUT while its switch
-* is off. It sits about 0.9 VDD below VOUT while its flying node transfers, which is far more
+* GATEA is the top of a 1 pF capacitor on the opposite plate, clamped to VOUT while its switch
+* is off. It sits most of VDD below VOUT while its flying node transfers, which is far more
 * drive than the other flying node would give a thick-oxide gate. Below VDD at start-up the
-* clamp level also opens a path from VDD into the empty output.
-xboosta GATEA PLATEB sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
-xboostb GATEB PLATEA sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
-xclampa GATEA GATEB VOUT WELL sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xclampb GATEB GATEA VOUT WELL sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* clamp level also opens a path from VDD into the empty output. The 6 um clamps bring a
+* kicked gate node back to VOUT before the well has fallen below it.
+xboosta GATEA PLATEB sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
+xboostb GATEB PLATEA sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
+xclampa GATEA GATEB VOUT WELL sky130_fd_pr__pfet_g5v0d10v5 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xclampb GATEB GATEA VOUT WELL sky130_fd_pr__pfet_g5v0d10v5 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
 * transfer switches, 200 Ohm at ss_cold with the boosted gate
 xtrfa VOUT GATEA FLYA WELL sky130_fd_pr__pfet_g5v0d10v5 w=100 l=0.5 ad=29 as=29 pd=200.58 ps=200.58
@@ -53,16 +70,22 @@ xwella WELL FLYB FLYA WELL sky130_fd_pr__pfet_g5v0d10v5 w=32 l=0.5 ad=9.28 as=9.
 xwellb WELL FLYA FLYB WELL sky130_fd_pr__pfet_g5v0d10v5 w=32 l=0.5 ad=9.28 as=9.28 pd=64.58 ps=64.58
 
 * edge selector
-* SELA drops about 1.4 V with PREA, just ahead of its plate, and pulls the well up with a
-* rising flying node even when the other node has not fallen, as at the first toggle after
-* reset. The always-on clamp lets it recover to WELL within a few ns, so the selector never
-* holds the well to a node that is being discharged.
+* SELA drops with PREA, just ahead of its plate, and pulls the well up with a rising flying
+* node while the other node is still on its way down, as at start-up. A 20 kOhm poly resistor
+* returns it to WELL within a few ns, so the selector never holds the well to a node that is
+* being discharged. The resistor has no junction, so SELA may also swing above the well.
 xsela SELA PREA sky130_fd_pr__cap_mim_m3_1 w=12.2 l=12.2
 xselb SELB PREB sky130_fd_pr__cap_mim_m3_1 w=12.2 l=12.2
-xsclampa SELA VSS WELL WELL sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=0.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xsclampb SELB VSS WELL WELL sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=0.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xsresa SELA WELL VSS sky130_fd_pr__res_high_po w=0.35 l=20
+xsresb SELB WELL VSS sky130_fd_pr__res_high_po w=0.35 l=20
 xedgea WELL SELA FLYA WELL sky130_fd_pr__pfet_g5v0d10v5 w=64 l=0.5 ad=18.56 as=18.56 pd=128.58 ps=128.58
 xedgeb WELL SELB FLYB WELL sky130_fd_pr__pfet_g5v0d10v5 w=64 l=0.5 ad=18.56 as=18.56 pd=128.58 ps=128.58
+
+* well tie
+* With no pump activity the well would float below the flying nodes, which leakage holds near
+* VDD. The tie holds it at VDD until VOUT has risen past VDD less a threshold. It is weak, so
+* it barely loads the well at start-up.
+xtie VDD VOUT WELL WELL sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * well junctions
 * The deep n-well is tied to VDD, the p-well's own level, so the p-well junction never
@@ -118,11 +141,11 @@ xoutu20 VSS VOUT sky130_fd_pr__cap_mim_m3_2 w=94 l=94
 
 * bottom-plate capacitance estimates
 * Metal3 to substrate at the kit's metal3-over-field values (cm3f 0.0126 fF/um2 and cm3fsw
-* 0.108 fF/um of edge): 109 fF under a flying capacitor, 26 fF under a boost capacitor and
-* 16 fF under a kick capacitor, 7 fF under a selector capacitor. The output capacitor's bottom
-* plates are at VSS and add nothing.
-cbota PLATEA VSS 151f
-cbotb PLATEB VSS 151f
+* 0.108 fF/um of edge): 109 fF under a flying capacitor, 16 fF under a boost capacitor,
+* 10 fF under a kick capacitor and 7 fF under a selector capacitor. The output capacitor's
+* bottom plates are at VSS and add nothing.
+cbota PLATEA VSS 135f
+cbotb PLATEB VSS 135f
 cbotsa PREA VSS 7f
 cbotsb PREB VSS 7f
 
@@ -136,10 +159,12 @@ cwkb KICKB VSS 10f
 cwga GATEA VSS 10f
 cwgb GATEB VSS 10f
 cwwell WELL VSS 20f
-cwra PREA VSS 5f
-cwrb PREB VSS 5f
 cwsa SELA VSS 5f
 cwsb SELB VSS 5f
+cwpha PHAN VSS 2f
+cwphb PHBN VSS 2f
+cwra PREA VSS 5f
+cwrb PREB VSS 5f
 cwout VOUT VSS 100f
 
 .ends doubler

@@ -5,8 +5,9 @@ source [file join [file dirname [info script]] window.tcl]
 proc figures {bench table} {
     switch -- $bench {
         regulate {
-            # Benches that start regulated look for regulation once the pump
-            # has run, since the enable wait may show both decisions first.
+            # The first toggle after enable carries the charge that the reset
+            # state left on the flying capacitors, so regulation is looked for
+            # only after it.
             set first [lindex [window::toggles $table] 0]
             if {$first eq ""} {
                 error "the pump never toggles"

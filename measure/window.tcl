@@ -260,10 +260,7 @@ proc window::figures {table window} {
 proc window::settling {table mean share} {
     set times [column $table time]
     set vout [column $table v(vout)]
-    set enable [crossings $times [column $table v(en)] [threshold $table] rise]
-    if {[llength $enable] == 0} {
-        error "EN never rises in the record"
-    }
+    set enable [enabled $table]
     set low [expr {$mean * (1.0 - $share)}]
     set high [expr {$mean * (1.0 + $share)}]
     if {[lindex $vout end] < $low || [lindex $vout end] > $high} {
@@ -285,7 +282,7 @@ proc window::settling {table mean share} {
     set v0 [lindex $vout $i]
     set v1 [lindex $vout $i+1]
     set entry [expr {$t0 + ($edge - $v0) / double($v1 - $v0) * ($t1 - $t0)}]
-    return [expr {$entry - [lindex $enable end]}]
+    return [expr {$entry - $enable}]
 }
 
 proc window::print {figures} {
@@ -294,15 +291,20 @@ proc window::print {figures} {
     }
 }
 
-# The regulated window of a record from enable. It must begin after the
-# start-up limit, 5 us after EN rises, so that a start that has not settled by
-# then cannot pull the final mean, and so the band, towards itself.
-proc window::after_startup {table} {
+# Time at which EN last rises in the record.
+proc window::enabled {table} {
     set enable [crossings [column $table time] [column $table v(en)] [threshold $table] rise]
     if {[llength $enable] == 0} {
         error "EN never rises in the record"
     }
-    set window [regulated $table [expr {[lindex $enable end] + 5e-6}]]
+    return [lindex $enable end]
+}
+
+# The regulated window of a record from enable. It must begin after the
+# start-up limit, 5 us after EN rises, so that a start that has not settled by
+# then cannot pull the final mean, and so the band, towards itself.
+proc window::after_startup {table} {
+    set window [regulated $table [expr {[enabled $table] + 5e-6}]]
     if {[dict get $window pumping] == [dict get $window decisions]} {
         error "every decision in the final window pumps, so the record does not end in regulation"
     }

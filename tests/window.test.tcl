@@ -87,3 +87,4 @@ check_error "time running backwards" {window::read_table [file join $here cases 
 check_error "record with one line" {window::read_table [file join $here cases record_short.txt]} "*too few*"
 check_error "missing column" {window::toggles [window::read_table [file join $here cases record_no_phase.txt]]} "*no column v(xdut.pha)*"
 check_error "unknown bench" {figures ripple $table} "*no bench*"
+check "regulate bench window after the first toggle" {format %.1f [expr {1e3 * [dict get [figures regulate [synthetic $alternate]] window_us]}]} 1000.0

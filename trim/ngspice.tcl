@@ -33,7 +33,7 @@ proc ngspice_backend::setup {folder_name} {
     close $handle
     set netlist [file join $root cells sugar_lift.spice]
     set handle [open [file join $folder .spiceinit] w]
-    puts $handle "set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck"
+    puts $handle "set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\nset norefvalue"
     close $handle
 }
 
