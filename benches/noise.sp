@@ -39,21 +39,21 @@ alter vk2 dc = $&ocm
 
 * gain from TAP and from the held correction to Y1 - Y2
 ac lin 1 100k 100k
-let again = mag(v(xcore.y1) - v(xcore.y2))
+let again = mag(v(xcore.xcomp.l1) - v(xcore.xcomp.l2))
 set gainval = "$&again"
 alter vtapsrc acmag = 0
 alter vk1 acmag = 0.5
 alter vk2 acmag = 0.5
 alter @vk2[acphase] = 180
 ac lin 1 100k 100k
-let hgain = mag(v(xcore.y1) - v(xcore.y2))
+let hgain = mag(v(xcore.xcomp.l1) - v(xcore.xcomp.l2))
 set holdgain = "$&hgain"
 alter vk1 acmag = 0
 alter vk2 acmag = 0
 alter vtapsrc acmag = 1
 
 * integrated from 1 MHz to 10 GHz: the offset phase of every 50 ns period removes slower noise
-noise v(xcore.y1, xcore.y2) vtapsrc dec 20 1meg 10g
+noise v(xcore.xcomp.l1, xcore.xcomp.l2) vtapsrc dec 20 1meg 10g
 let vout = onoise_total
 set outval = "$&vout"
 let noisemv = $outval / $gainval * 1e3
@@ -74,7 +74,7 @@ let ktcmv = sqrt(2) * $ktcval * $holdgain / $gainval * 1e3
 set ktcmvval = "$&ktcmv"
 echo "ktc_hold_mv = $ktcmvval"
 let ktcuv = $ktcval * 1e6
-echo "ktc_reference_uv = $&ktcuv"
+echo poly resistor check: $&ktcuv uV rms on 0.3 pF
 * the loop samples the input noise in its own bandwidth, 1/(4 tau) with tau about 4 ns
 let sampmv = $sinval * sqrt(1 / (4 * 4e-9)) * 1e3
 echo "sampled_input_mv = $&sampmv"

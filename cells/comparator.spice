@@ -1,4 +1,4 @@
-* core comparator, track and latch with set-reset output
+* core comparator: input switches, track-and-latch front end, set-reset output
 .subckt comparator VDD VSS TAP VREF PHOS PHOSB PHL PHLB ENA VBN Y1 Y2 DEC
 
 * input switches, positive gate
@@ -23,70 +23,110 @@ xmda2p G2 PHOS G2 VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 
 xmdb2n G2 PHOS G2 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmdb2p G2 PHOSB G2 VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
-* input pair, weak inversion for gm/Id near 20; tail 8 bias units, about 9.5 uA at tt
+* input pair, 8 um2 a side in weak inversion; tail of 8 bias units, about 9.5 uA at tt
 xmi1a Y1 G1 TL VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmi1b Y1 G1 TL VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmi2a Y2 G2 TL VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmi2b Y2 G2 TL VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmta TL VBN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmtb TL VBN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmtc TL VBN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmtd TL VBN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmte TL VBN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmtf TL VBN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmtg TL VBN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmth TL VBN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58  
+xmta TL VBN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmtb TL VBN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmtc TL VBN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmtd TL VBN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmte TL VBN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmtf TL VBN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmtg TL VBN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmth TL VBN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* load: diode and cross-coupled LVT PMOS in a 1.5:1 width ratio, for a tracking gain near 4
-* at every corner. LVT keeps the Y nodes above 1 V at ss_cold. The diode pair is switched
-* off while latching so that the latch reaches the rails.
-xmx1a Y1 Y2 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1.9 l=0.35 ad=0.551 as=0.551 pd=4.38 ps=4.38
-xmx1b Y1 Y2 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1.9 l=0.35 ad=0.551 as=0.551 pd=4.38 ps=4.38
-xmx2a Y2 Y1 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1.9 l=0.35 ad=0.551 as=0.551 pd=4.38 ps=4.38
-xmx2b Y2 Y1 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1.9 l=0.35 ad=0.551 as=0.551 pd=4.38 ps=4.38
-xmd1a Y1 Y1 DS1 VDD sky130_fd_pr__pfet_01v8_lvt w=1.4 l=0.35 ad=0.406 as=0.406 pd=3.38 ps=3.38
-xmd1b Y1 Y1 DS1 VDD sky130_fd_pr__pfet_01v8_lvt w=1.4 l=0.35 ad=0.406 as=0.406 pd=3.38 ps=3.38
-xmd1c Y1 Y1 DS1 VDD sky130_fd_pr__pfet_01v8_lvt w=1.4 l=0.35 ad=0.406 as=0.406 pd=3.38 ps=3.38
-xmd1d Y1 Y1 DS1 VDD sky130_fd_pr__pfet_01v8_lvt w=1.4 l=0.35 ad=0.406 as=0.406 pd=3.38 ps=3.38
-xmd2a Y2 Y2 DS2 VDD sky130_fd_pr__pfet_01v8_lvt w=1.4 l=0.35 ad=0.406 as=0.406 pd=3.38 ps=3.38
-xmd2b Y2 Y2 DS2 VDD sky130_fd_pr__pfet_01v8_lvt w=1.4 l=0.35 ad=0.406 as=0.406 pd=3.38 ps=3.38
-xmd2c Y2 Y2 DS2 VDD sky130_fd_pr__pfet_01v8_lvt w=1.4 l=0.35 ad=0.406 as=0.406 pd=3.38 ps=3.38
-xmd2d Y2 Y2 DS2 VDD sky130_fd_pr__pfet_01v8_lvt w=1.4 l=0.35 ad=0.406 as=0.406 pd=3.38 ps=3.38
+* PHL delayed by about 1.5 ns
+xpdly0 PHL VSS VSS VDD VDD PD0 sky130_fd_sc_hd__dlygate4sd3_1
+xpdly1 PD0 VSS VSS VDD VDD PD1 sky130_fd_sc_hd__dlygate4sd3_1
+xpdly2 PD1 VSS VSS VDD VDD PD2 sky130_fd_sc_hd__dlygate4sd3_1
+xpdly3 PD2 VSS VSS VDD VDD PHLD sky130_fd_sc_hd__dlygate4sd3_1
+
+* isolation window, from the rise of PHL until the delayed PHL falls
+xisob PHL PHLD VSS VSS VDD VDD ISOB sky130_fd_sc_hd__nor2_1
+xiso ISOB VSS VSS VDD VDD ISO sky130_fd_sc_hd__inv_1
+
+* drain switches and keepers
+* The input drains (Y1, Y2, which the offset loop also uses) leave the latch nodes while the
+* latch swings them, and the keepers hold them at VDD. The input pair, its tail node and the
+* correction pair then stay where they were, so TAP and the hold capacitors see almost no kick.
+xmis1a L1 ISO Y1 VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmis1b L1 ISO Y1 VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmis2a L2 ISO Y2 VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmis2b L2 ISO Y2 VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmik1 Y1 ISOB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmik2 Y2 ISOB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* latch-node loads, cross-coupled and diode LVT PMOS in an 8:12 finger ratio for a tracking gain near 4.5
+* The diodes are cut while PHL is high so that the latch reaches the rails.
+xmx1a L1 L2 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xmx1b L1 L2 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xmx1c L1 L2 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xmx1d L1 L2 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xmx1e L1 L2 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xmx1f L1 L2 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xmx1g L1 L2 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xmx1h L1 L2 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xmx2a L2 L1 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xmx2b L2 L1 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xmx2c L2 L1 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xmx2d L2 L1 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xmx2e L2 L1 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xmx2f L2 L1 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xmx2g L2 L1 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xmx2h L2 L1 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xmd1a L1 L1 DS1 VDD sky130_fd_pr__pfet_01v8_lvt w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xmd1b L1 L1 DS1 VDD sky130_fd_pr__pfet_01v8_lvt w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xmd1c L1 L1 DS1 VDD sky130_fd_pr__pfet_01v8_lvt w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xmd1d L1 L1 DS1 VDD sky130_fd_pr__pfet_01v8_lvt w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xmd1e L1 L1 DS1 VDD sky130_fd_pr__pfet_01v8_lvt w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xmd1f L1 L1 DS1 VDD sky130_fd_pr__pfet_01v8_lvt w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xmd1g L1 L1 DS1 VDD sky130_fd_pr__pfet_01v8_lvt w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xmd1h L1 L1 DS1 VDD sky130_fd_pr__pfet_01v8_lvt w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xmd1i L1 L1 DS1 VDD sky130_fd_pr__pfet_01v8_lvt w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xmd1j L1 L1 DS1 VDD sky130_fd_pr__pfet_01v8_lvt w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xmd1k L1 L1 DS1 VDD sky130_fd_pr__pfet_01v8_lvt w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xmd1l L1 L1 DS1 VDD sky130_fd_pr__pfet_01v8_lvt w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xmd2a L2 L2 DS2 VDD sky130_fd_pr__pfet_01v8_lvt w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xmd2b L2 L2 DS2 VDD sky130_fd_pr__pfet_01v8_lvt w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xmd2c L2 L2 DS2 VDD sky130_fd_pr__pfet_01v8_lvt w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xmd2d L2 L2 DS2 VDD sky130_fd_pr__pfet_01v8_lvt w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xmd2e L2 L2 DS2 VDD sky130_fd_pr__pfet_01v8_lvt w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xmd2f L2 L2 DS2 VDD sky130_fd_pr__pfet_01v8_lvt w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xmd2g L2 L2 DS2 VDD sky130_fd_pr__pfet_01v8_lvt w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xmd2h L2 L2 DS2 VDD sky130_fd_pr__pfet_01v8_lvt w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xmd2i L2 L2 DS2 VDD sky130_fd_pr__pfet_01v8_lvt w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xmd2j L2 L2 DS2 VDD sky130_fd_pr__pfet_01v8_lvt w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xmd2k L2 L2 DS2 VDD sky130_fd_pr__pfet_01v8_lvt w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xmd2l L2 L2 DS2 VDD sky130_fd_pr__pfet_01v8_lvt w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xmds1 DS1 PHL VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmds2 DS2 PHL VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* latch pair, 4 um2 a side against offset; clocked tail is a plain switch
-xml1a Y1 Y2 LT VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xml1b Y1 Y2 LT VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xml2a Y2 Y1 LT VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xml2b Y2 Y1 LT VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* latch pair, 2 um2 a side, and clocked tail
+xml1a L1 L2 LT VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xml1b L1 L2 LT VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xml2a L2 L1 LT VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xml2b L2 L1 LT VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmlt LT PHL VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* Y reset for about 1.5 ns at the start of the offset phase. The latch leaves Y1 and Y2 at
-* the rails, and without this the loop would spend half the phase undoing that swing.
-xrdly0 PHOS VSS VSS VDD VDD RD0 sky130_fd_sc_hd__dlygate4sd3_1
-xrdly1 RD0 VSS VSS VDD VDD RD1 sky130_fd_sc_hd__dlygate4sd3_1
-xrdly2 RD1 VSS VSS VDD VDD RD2 sky130_fd_sc_hd__dlygate4sd3_1
-xrdly3 RD2 VSS VSS VDD VDD PHOSD sky130_fd_sc_hd__dlygate4sd3_1
-xrnor PHOSB PHOSD VSS VSS VDD VDD RST sky130_fd_sc_hd__nor2_1
-xrinv RST VSS VSS VDD VDD RSTB sky130_fd_sc_hd__inv_1
-xmrn Y1 RST Y2 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmrp Y1 RSTB Y2 VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* latch-node equalizer, from the fall of PHL until the delayed PHL falls
+* Every offset phase then starts from balanced latch nodes, whatever the last decision was.
+xeqb PHLB PHLD VSS VSS VDD VDD EQB sky130_fd_sc_hd__nand2_1
+xeq EQB VSS VSS VDD VDD EQ sky130_fd_sc_hd__inv_1
+xmeqn L1 EQ L2 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmeqp L1 EQB L2 VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* write enable, about 1.5 ns after PHL for regeneration
-xwdly0 PHL VSS VSS VDD VDD WD0 sky130_fd_sc_hd__dlygate4sd3_1
-xwdly1 WD0 VSS VSS VDD VDD WD1 sky130_fd_sc_hd__dlygate4sd3_1
-xwdly2 WD1 VSS VSS VDD VDD WD2 sky130_fd_sc_hd__dlygate4sd3_1
-xwdly3 WD2 VSS VSS VDD VDD WD3 sky130_fd_sc_hd__dlygate4sd3_1
-xwand WD3 ENA VSS VSS VDD VDD WE sky130_fd_sc_hd__and2_1
+* write enable, once the latch has regenerated
+xwand PHLD ENA VSS VSS VDD VDD WE sky130_fd_sc_hd__and2_1
 
 * set and reset pull-downs, precharged while PHL is low
 xmpsn SN PHL VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xmws1 SN Y1 WS1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmws1 SN L1 WS1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmws2 WS1 PHL WS2 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmws3 WS2 WE VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmprn RN PHL VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xmwr1 RN Y2 WR1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmwr1 RN L2 WR1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmwr2 WR1 PHL WR2 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmwr3 WR2 WE VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
@@ -95,8 +135,10 @@ xqs SN DECB VSS VSS VDD VDD DEC sky130_fd_sc_hd__nand2_1
 xqr RN DEC ENA VSS VSS VDD VDD DECB sky130_fd_sc_hd__nand3_1
 
 * wire load estimates
-cwy1 Y1 VSS 3f
-cwy2 Y2 VSS 3f
+cwl1 L1 VSS 3f
+cwl2 L2 VSS 3f
+cwy1 Y1 VSS 2f
+cwy2 Y2 VSS 2f
 cwg1 G1 VSS 3f
 cwg2 G2 VSS 3f
 cwtl TL VSS 3f

@@ -1,5 +1,5 @@
-# Core: common mode of the aux outputs
+# Core: resistive loads on the aux pair
 
-PMOS current sources with resistors to a diode gave the right output level, but the resistors then carried the common-mode current and charged the hold capacitors with a time constant of about 270 ns, which the hold switches see only half of the time, so the hold common mode took about 1.5 us to settle after enable. A PMOS load with its gates on the resistor midpoint (the classic resistive common-mode feedback) settles quickly but puts the outputs at VDD less a PMOS gate drive, about 0.8 V at ss_cold, where the hold switches have no drive. The aux pair now has plain res_high_po loads from VDD. Their drop scales with the bias current, which scales with VDD less a gate drive, so the outputs stay near 1.2 V from ss_cold to ff_hot, the load adds no transistor mismatch and the hold common mode settles within about four periods.
+The plan gives the aux pair PMOS current-source loads with resistive common-mode feedback. PMOS sources with resistors to a diode charged the hold capacitors' common mode through the resistors, which took about 1.5 us to settle, and a PMOS load with its gates on the resistor midpoint put the outputs about 0.8 V low at ss_cold, where the hold switches lose their drive. We kept plain res_high_po loads from VDD. They add no transistor mismatch, their drop scales with the bias current, and at about 0.3 V it keeps the outputs near 1.5 V at tt (1.4 V at ss_cold, 1.6 V at ff_hot). That is close to where ENA low leaves the hold capacitors (VDD), so their common mode settles within a few periods of ENA. The aux pair is LVT so that its tail keeps about 0.28 V under latch-node levels of 0.95 V at ss_cold.
 
-Shown by `signoff sim signoff/sugar_lift.toml osloop --corner tt` (hold common mode against time in the run folder's osl.txt).
+Shown by `signoff sim signoff/sugar_lift.toml osloop --corner ss_cold`.

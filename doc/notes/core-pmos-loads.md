@@ -1,5 +1,5 @@
-# Core: regular PMOS loads left no headroom at ss_cold
+# Core: LVT loads on the latch nodes
 
-With pfet_01v8 loads the diode pair needed 0.98 V of gate drive at tt for 0.9 uA a finger, so Y1 and Y2 sat at 0.82 V and would fall below 0.5 V at ss_cold, below what the correction pair needs under gates near 1.2 V. The loads are now pfet_01v8_lvt (0.43 V at tt), which puts the Y nodes near 1.44 V at tt and above 1 V at ss_cold. Their larger mismatch is static and is cancelled by the offset loop.
+With pfet_01v8 loads the diodes needed about 1 V of gate drive, so the latch nodes would fall below 0.5 V at ss_cold, under what the input drain switches and the aux pair need. The loads are pfet_01v8_lvt, which puts the latch nodes near 1.34 V at tt and 0.95 V at ss_cold. Their larger mismatch is cancelled by the offset loop. The length is 0.5 um. At 0.35 um the output conductance fell at 85 C and pulled the ff_hot gain to 2.7, and at 1 um the gates slowed the latch nodes to about 20 MHz and dropped them to 0.93 V at ss_cold.
 
-Shown by `ngspice -b` on an operating-point deck of the core in the tracking phase at tt.
+Shown by an AC run of the core held in tracking at each corner (the tracking_gain part of `signoff sim signoff/sugar_lift.toml osloop --corner CORNER`).
