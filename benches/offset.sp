@@ -14,8 +14,9 @@ vrefsrc VREFSRC 0 {vref}
 rref VREFSRC VREF 5k
 
 * binary search on the tap: after each decision the tap network steps toward the trip point,
-* by 4 mV at first and by half as much every period. Every node of the network moves with the
-* search, so the tap follows at once and the core still sees 30 kOhm and 1.75 pF.
+* by 4 mV at first and by half as much every period, which covers +-7.9 mV in six decisions.
+* Every node of the network moves with the search, so the tap follows at once and the core
+* still sees 30 kOhm and 1.75 pF.
 vwin WIN 0 PULSE(0 1 277n 0.1n 0.1n 3.8n 50n)
 cint SEARCH 0 1n
 bint 0 SEARCH I = 1e-9 / 4e-9 * v(win) * (v(dec) > {vdd / 2} ? 1 : -1) * 4e-3 * exp(-0.693147 * max(time - 277e-9, 0) / 50e-9)
@@ -32,49 +33,10 @@ cphb PHB VSS 20f
 .ic v(search)=0
 
 .control
-save v(dec) v(phl) v(phos) v(tap) v(vref) v(vdd)
-tran 1n 472n
-let half = v(vdd)[0] / 2
-let n = length(time)
-let m = n - 1
-let t0 = time[0,n-2]
-let dt = time[1,n-1] - t0
-let diff = v(tap)[0,n-2] - v(vref)[0,n-2]
-let oslow = v(phos)[0,n-2] lt half
-let dec = v(dec)[0,n-2]
-
-* each decision: the tap over the last ns before tracking starts (PHOS falls near every
-* 50 ns), and DEC 20 ns after that, once the latch has written it
-let lowest = 1
-let highest = -1
-let k = 5
-while k < 10
-  let c = k * 50e-9
-  let w = (t0 ge c - 3e-9) * (t0 lt c + 3e-9)
-  let tf = c - 3e-9 + mean((1 - oslow) * w * dt) * m
-  let w = (t0 ge tf - 1.5e-9) * (t0 lt tf - 0.5e-9)
-  let tapnow = mean(diff * w * dt) / mean(w * dt)
-  let w = (t0 ge c + 20e-9) * (t0 lt c + 22e-9)
-  let decnow = mean(dec * w * dt) / mean(w * dt)
-  if decnow gt half
-    if tapnow gt highest
-      let highest = tapnow
-    end
-  else
-    if tapnow lt lowest
-      let lowest = tapnow
-    end
-  end
-  let k = k + 1
-end
-
-* DEC is high below the trip point, so the trip lies between the highest high and the lowest low
-let width = lowest - highest
-if abs(width) < 0.5m
-  let trip = (lowest + highest) / 2 * 1e3
-  echo "offset_mv = $&trip"
-end
-let widthmv = width * 1e3
-echo search bracket $&widthmv mV
+save v(dec) v(phos) v(tap) v(vref) v(vdd) v(ena)
+tran 1n 522n
+set wr_singlescale
+set wr_vecnames
+wrdata offset.txt v(dec) v(phos) v(tap) v(vref) v(vdd) v(ena)
 .endc
 .end

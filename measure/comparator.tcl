@@ -4,11 +4,13 @@ source [file join [file dirname [info script]] window.tcl]
 
 namespace eval comparator {}
 
-# Input-referred trip point from a slow ramp on TAP, in mV.
-# Each period is read at the end of its offset phase (PHOS falling), where
-# TAP - VREF is what the comparator tracks, and its decision is DEC at the
-# next PHOS rise. The first change of decision after the loop has run eight
-# phases gives the trip, halfway between the two readings around it.
+# Input-referred trip point, in mV, from decisions on a moving TAP (a slow
+# ramp or a search). Each period is read at the end of its offset phase
+# (PHOS falling), where TAP - VREF is what the comparator then tracks, and its
+# decision is DEC at the next PHOS rise. Periods count from the third PHOS fall
+# after ENA rises, once the loop has run. The trip is halfway between the
+# highest reading that found TAP low and the lowest that found it high, which
+# must lie within 0.5 mV of each other and in that order.
 proc comparator::offset {table} {
     set times [window::column $table time]
     set level [window::threshold $table]
@@ -16,11 +18,21 @@ proc comparator::offset {table} {
     set tap [window::column $table v(tap)]
     set vref [window::column $table v(vref)]
     set dec [window::column $table v(dec)]
-    set falls [window::crossings $times $phos $level fall]
+    set enabled [window::crossings $times [window::column $table v(ena)] $level rise]
+    if {[llength $enabled] == 0} {
+        error "ENA never rises in the record"
+    }
+    set falls {}
+    foreach fall [window::crossings $times $phos $level fall] {
+        if {$fall > [lindex $enabled 0]} {
+            lappend falls $fall
+        }
+    }
     set rises [window::crossings $times $phos $level rise]
 
-    set readings {}
-    foreach fall [lrange $falls 8 end] {
+    set low {}
+    set high {}
+    foreach fall [lrange $falls 2 end] {
         set next {}
         foreach rise $rises {
             if {$rise > $fall} {
@@ -33,20 +45,22 @@ proc comparator::offset {table} {
         }
         set read [expr {$fall - 0.5e-9}]
         set difference [expr {[window::sample $times $tap $read] - [window::sample $times $vref $read]}]
-        set decision [expr {[window::sample $times $dec $next] >= $level}]
-        lappend readings [list $difference $decision]
-    }
-    if {[llength $readings] < 2} {
-        error "the record holds [llength $readings] decisions after the loop has settled"
-    }
-    set previous [lindex $readings 0]
-    foreach reading [lrange $readings 1 end] {
-        if {[lindex $reading 1] != [lindex $previous 1]} {
-            return [expr {500.0 * ([lindex $previous 0] + [lindex $reading 0])}]
+        # DEC high means TAP was found below the trip point
+        if {[window::sample $times $dec $next] >= $level} {
+            lappend low $difference
+        } else {
+            lappend high $difference
         }
-        set previous $reading
     }
-    error "the decision never changes over the ramp"
+    if {[llength $low] == 0 || [llength $high] == 0} {
+        error "the decisions never change over the record"
+    }
+    set highest_low [lindex [lsort -real $low] end]
+    set lowest_high [lindex [lsort -real $high] 0]
+    if {$lowest_high < $highest_low || $lowest_high - $highest_low > 0.5e-3} {
+        error "the readings do not bracket one trip point ([format %.2f [expr {1e3 * $highest_low}]] mV low, [format %.2f [expr {1e3 * $lowest_high}]] mV high)"
+    }
+    return [expr {500.0 * ($highest_low + $lowest_high)}]
 }
 
 # Largest deviation of TAP from its value just before each PHOS or PHL edge,

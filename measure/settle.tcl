@@ -33,7 +33,7 @@ proc settle::phases {table} {
 proc settle::figures {table} {
     set times [window::column $table time]
     set held [window::column $table held]
-    set step [window::column $table step]
+    set step [window::column $table v(step)]
 
     set largest 0.0
     foreach value $step {

@@ -6,9 +6,9 @@ source [file join $root measure comparator.tcl]
 # period from the TAP it tracked at the start of that period, against a trip
 # point at VREF + offset.
 proc comparator_record {offset args} {
-    array set option {periods 30 slope 0.4 kick 0.0 small 0.0 large_period -1 dt 0.1e-9}
+    array set option {periods 30 start -0.006 slope 0.4 kick 0.0 small 0.0 large_period -1 dt 0.1e-9}
     array set option $args
-    set table [dict create time {} v(vdd) {} v(phos) {} v(phl) {} v(tap) {} v(vref) {} v(dec) {}]
+    set table [dict create time {} v(vdd) {} v(ena) {} v(phos) {} v(phl) {} v(tap) {} v(vref) {} v(dec) {}]
     set stop [expr {$option(periods) * 50e-9}]
     set steps [expr {int(round($stop / $option(dt)))}]
     for {set i 0} {$i <= $steps} {incr i} {
@@ -17,7 +17,7 @@ proc comparator_record {offset args} {
         set within [expr {$t - $k * 50e-9}]
         set phos [expr {$within >= 27e-9 ? 1.8 : 0.0}]
         set phl [expr {$within >= 4e-9 && $within < 25e-9 ? 1.8 : 0.0}]
-        set tap [expr {1.2 - 0.006 + 1e-3 * $option(slope) * $t / 50e-9}]
+        set tap [expr {1.2 + $option(start) + 1e-3 * $option(slope) * $t / 50e-9}]
         # a kick that decays in 1 ns after the latch edge of each period
         # or a large one in one period and a small one in the others
         set kick $option(kick)
@@ -28,9 +28,10 @@ proc comparator_record {offset args} {
             set tap [expr {$tap + $kick * exp(-($within - 4e-9) / 1e-9)}]
         }
         # decision of the period, from TAP at its start
-        set tracked [expr {1.2 - 0.006 + 1e-3 * $option(slope) * ($within < 10e-9 ? $k - 1 : $k)}]
+        set tracked [expr {1.2 + $option(start) + 1e-3 * $option(slope) * ($within < 10e-9 ? $k - 1 : $k)}]
         set dec [expr {$tracked < 1.2 + $offset ? 1.8 : 0.0}]
-        foreach name {time v(vdd) v(phos) v(phl) v(tap) v(vref) v(dec)} value [list $t 1.8 $phos $phl $tap 1.2 $dec] {
+        set ena [expr {$t >= 60e-9 ? 1.8 : 0.0}]
+        foreach name {time v(vdd) v(ena) v(phos) v(phl) v(tap) v(vref) v(dec)} value [list $t 1.8 $ena $phos $phl $tap 1.2 $dec] {
             dict lappend table $name $value
         }
     }
@@ -40,8 +41,9 @@ proc comparator_record {offset args} {
 check "offset of a centred comparator" {comparator::offset [comparator_record 0.0]} 0.0 0.3
 check "positive offset" {comparator::offset [comparator_record 2.0e-3]} 2.0 0.3
 check "negative offset" {comparator::offset [comparator_record -2.0e-3]} -2.0 0.3
-check_error "decision never changes" {comparator::offset [comparator_record 20e-3]} "*never changes*"
-check_error "too short a ramp" {comparator::offset [comparator_record 0.0 periods 9]} "*decisions after*"
+check_error "decision never changes" {comparator::offset [comparator_record 20e-3]} "*never change*"
+check_error "a coarse ramp does not bracket the trip" {comparator::offset [comparator_record 0.0 start -0.012 slope 2.0]} "*do not bracket*"
+check_error "record without ENA" {comparator::offset [dict remove [comparator_record 0.0 periods 4] v(ena)]} "*no column v(ena)*"
 
 check "no kick reads the ramp only" {comparator::kickback [comparator_record 0.0 slope 0.0]} 0.0 0.01
 check "upward kick" {comparator::kickback [comparator_record 0.0 slope 0.0 kick 3e-3]} 3.0 0.05

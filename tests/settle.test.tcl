@@ -7,7 +7,7 @@ source [file join $root measure settle.tcl]
 proc settle_record {tau args} {
     array set option {delta 0.020 periods 16 dt 0.05e-9}
     array set option $args
-    set table [dict create time {} v(phos) {} v(vdd) {} held {} step {}]
+    set table [dict create time {} v(phos) {} v(vdd) {} held {} v(step) {}]
     set phase_time 0.0
     set previous 0.0
     set stop [expr {$option(periods) * 50e-9}]
@@ -22,7 +22,7 @@ proc settle_record {tau args} {
         dict lappend table v(phos) $phos
         dict lappend table v(vdd) 1.8
         dict lappend table held $held
-        dict lappend table step [expr {$t >= 200e-9 ? 1e-6 : 0.0}]
+        dict lappend table v(step) [expr {$t >= 200e-9 ? 1e-6 : 0.0}]
     }
     return $table
 }
@@ -43,6 +43,6 @@ check "a 4 ns loop just fits" {dict get [settle::figures [settle_record 4e-9]] s
 check_error "too few phases after the step" {settle::figures [settle_record 2e-9 periods 10]} "*fewer than nine*"
 check_error "no step" {settle::figures [settle_record 2e-9 delta 0.0]} "*does not move*"
 set flat [settle_record 2e-9]
-dict set flat step [lrepeat [llength [dict get $flat step]] 0.0]
+dict set flat v(step) [lrepeat [llength [dict get $flat v(step)]] 0.0]
 check_error "no step current" {settle::figures $flat} "*no correction step*"
 check_error "record without the held column" {settle::figures [dict remove $flat held]} "*no column held*"
