@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was broken by reading and hand calculation before any circuit was drawn, and the cases below are the faults that held. Each has its fix and the run that shows it. Figures are from the schematic at the typical corner (tt: 1.80 V, 27 C) unless the row says otherwise, each with the command that made it. Runs at the other corners are named where they are still to be read; the sign-off (``signoff run signoff/sugar_lift.toml``) runs every bench at tt, ss_cold and ff_hot.
+The plan was broken by reading and hand calculation before any circuit was drawn, and the cases below are the faults that held. Each has its fix and the run that shows it. Figures are from the schematic at the typical corner (tt: 1.80 V, 27 C), with the slow-cold and fast-hot figures beside them where the case turns on them. All of them come from the whole sign-off run (``signoff run signoff/sugar_lift.toml``), which runs every bench named here at tt, ss_cold and ff_hot, except S7, which is a crossing outside the sign-off's corners, and the regulate figures, which come from ``signoff sim signoff/sugar_lift.toml regulate --corner CORNER --at iload=LOAD`` with the regulate bench as committed.
 
 Serious
 -------
@@ -19,47 +19,47 @@ Serious
      - In regulation the charging switch's gate rests at VOUT, and with its body at VSS it stops 0.2 V short of VDD at ss_cold, which cuts the capacity below the 52 uA needed.
      - Charging switches in an isolated p-well with the body at VDD, gates kicked to about 2 VDD, Cfly of 12 pF.
      - ``signoff sim signoff/sugar_lift.toml pump --corner ss_cold`` (recharge_mv, at most 30 mV), and pump_duty at ss_cold and 50 uA in the sign-off.
-     - S1_FIGURE
+     - recharge_mv 0.004 (ss_cold 0.006), charge_pc 9.16 (ss_cold 5.51), pump_duty_pct 29 at 50 uA (ss_cold 46)
    * - S2
      - A registered decision reached the clock gate one edge late, so the pump fired twice and the ripple at ff_hot and 5 uA grew to about 46 mV.
      - The clock gate (dlclkp on inverted CLK) takes DEC straight from the comparator's set-reset latch.
      - ``signoff sim signoff/sugar_lift.toml regulate --corner tt --at iload=5u`` (toggles_per_pump, exactly 1, a row of the sign-off at every corner), ripple row.
-     - S2_FIGURE
+     - toggles_per_pump 1 at 5 and 50 uA, at every corner
    * - S3
      - Behind the transmission-gate tree, the comparator's kickback landed on about 25 fF at TAP, giving 50 to 80 mV at ss_cold.
      - A capacitive divider of 1.75 pF on TAP in the code-8 ratio, and transmission-gate input switches with half-size dummies.
      - ``signoff sim signoff/sugar_lift.toml kickback --corner tt`` (kickback row, at most 5 mV, every corner).
-     - S3_FIGURE
+     - kickback_mv 0.53 (ss_cold 0.66, ff_hot 0.39)
    * - S4
      - A switch equalizer against a cross-coupled load made the tracking gain negative at ss_cold and about 2 at ff_hot, and a gain above 5 slowed the loop past its phase.
      - Diode-connected PMOS beside the cross-coupled pair in a fixed ratio, so the net load is a ratio of like devices.
      - ``signoff sim signoff/sugar_lift.toml osloop --corner tt`` (tracking_gain between 3 and 6 and settle_margin_ns, rows at every corner), offset_sigma row.
-     - S4_FIGURE
+     - tracking_gain 4.60 (ss_cold 4.79, ff_hot 3.99), settle_margin_ns 4.25 (ss_cold 1.49, ff_hot 7.75)
    * - S5
      - DEC kept its state through disable and the comparator resolved on its own mismatch just after enable, so the burst could stop at once, or push a re-enabled output to about 2.95 V.
      - DEC and the hold capacitors are cleared while ENA is low, the pump waits eight periods, the burst runs only while valid decisions read low, and the first high decision ends it.
      - Startup row at every corner, ``signoff sim signoff/sugar_lift.toml reenable --corner tt`` (overshoot_mv, at most 50 mV), phases bench (sequence_errors, exactly 0).
-     - S5_FIGURE
+     - startup_us 2.99 (ss_cold 4.24, ff_hot 2.04), overshoot_mv 18.7 (ss_cold 14.8, ff_hot 26.8), sequence_errors 0
    * - S6
      - A divider cut at its bottom floats every tap up and overstresses the tree's 1.8 V devices with EN low.
      - The string is never cut. With EN low the pump is off, so the string only discharges VOUT.
      - ``signoff sim signoff/sugar_lift.toml reenable --corner tt`` (divider_stress_v, at most 1.98 V, every corner).
-     - S6_FIGURE
+     - divider_stress_v 1.80, which is VDD itself (ff_hot 1.98)
    * - S7
      - At ss, -40 C, 1.62 V and cap low a 10 pF flying capacitor left no margin for 52 uA.
      - Cfly of 12 pF.
      - A plain ngspice run of the pump at that crossing, outside CI (doc/notes/doubler-s7-crossing.md).
-     - S7_FIGURE
+     - charge_pc 4.31 at the crossing, so 52 uA needs 60% of the periods
    * - S8
      - The ripple budget had no room for decision noise, and 10 pF on 500 pF gave 38 mV at ff_hot.
      - Cout of about 700 pF, a comparator noise target of 0.6 mV, and the noise share of the ripple stated beside the transient figure.
      - Ripple row at ff_hot in the sign-off, ``signoff sim signoff/sugar_lift.toml noise --corner tt``.
-     - S8_FIGURE
+     - ripple_mv 18.8 at ff_hot and 5 uA (21.2 at 50 uA), noise_mv 0.34 from .noise, 0.62 with the sampled kT/C and input terms
    * - S9
      - When a bottom plate rises, the flying node jumps toward 2 VDD before its transfer switch conducts, forward-biasing the switch's drain into a well held at VOUT by up to 1.16 V.
      - Thick-oxide transfer switches in one n-well switched to the higher flying node, an edge selector that lifts the well with each rising plate, and a weak tie to VDD while VOUT is low.
      - ``signoff sim signoff/sugar_lift.toml pump --corner ff_hot`` (well_forward_mv, at most 400 mV, in regulation and through start-up, every corner).
-     - S9_FIGURE
+     - well_forward_mv 289 (ss_cold 270, ff_hot 270)
 
 Minor
 -----

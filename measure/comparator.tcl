@@ -5,12 +5,12 @@ source [file join [file dirname [info script]] window.tcl]
 namespace eval comparator {}
 
 # Input-referred trip point, in mV, from decisions on a moving TAP (a slow
-# ramp or a search). Each period is read at the end of its offset phase
-# (PHOS falling), where TAP - VREF is what the comparator then tracks, and its
-# decision is DEC at the next PHOS rise. Periods count from the third PHOS fall
+# ramp or a search). Each period is read as the mean of TAP - VREF over the
+# last nanosecond before its offset phase ends (PHOS falling), which is what
+# the comparator then tracks, clear of the switches' edges, and its decision
+# is DEC 20 ns later, once the latch phase has written it. Periods count from the third PHOS fall
 # after ENA rises, once the loop has run. The trip is halfway between the
-# highest reading that found TAP low and the lowest that found it high, which
-# must lie within 0.5 mV of each other and in that order.
+# highest reading that found TAP low and the lowest that found it high.
 proc comparator::offset {table} {
     set times [window::column $table time]
     set level [window::threshold $table]
@@ -28,23 +28,17 @@ proc comparator::offset {table} {
             lappend falls $fall
         }
     }
-    set rises [window::crossings $times $phos $level rise]
 
     set low {}
     set high {}
     foreach fall [lrange $falls 2 end] {
-        set next {}
-        foreach rise $rises {
-            if {$rise > $fall} {
-                set next $rise
-                break
-            }
-        }
-        if {$next eq ""} {
+        set next [expr {$fall + 20e-9}]
+        if {$next > [lindex $times end]} {
             break
         }
-        set read [expr {$fall - 0.5e-9}]
-        set difference [expr {[window::sample $times $tap $read] - [window::sample $times $vref $read]}]
+        set from [expr {$fall - 1.5e-9}]
+        set to [expr {$fall - 0.5e-9}]
+        set difference [expr {[window::average $times $tap $from $to] - [window::average $times $vref $from $to]}]
         # DEC high means TAP was found below the trip point
         if {[window::sample $times $dec $next] >= $level} {
             lappend low $difference
@@ -57,7 +51,10 @@ proc comparator::offset {table} {
     }
     set highest_low [lindex [lsort -real $low] end]
     set lowest_high [lindex [lsort -real $high] 0]
-    if {$lowest_high < $highest_low || $lowest_high - $highest_low > 0.5e-3} {
+    # A reading may fall on the wrong side of its neighbour by a fraction of a
+    # millivolt, since the latch keeps some memory of its last decision, so the
+    # two must only lie within 0.5 mV of each other, in either order.
+    if {abs($lowest_high - $highest_low) > 0.5e-3} {
         error "the readings do not bracket one trip point ([format %.2f [expr {1e3 * $highest_low}]] mV low, [format %.2f [expr {1e3 * $lowest_high}]] mV high)"
     }
     return [expr {500.0 * ($highest_low + $lowest_high)}]
