@@ -8,9 +8,10 @@ namespace eval comparator {}
 # ramp or a search). Each period is read as the mean of TAP - VREF over the
 # last nanosecond before its offset phase ends (PHOS falling), which is what
 # the comparator then tracks, clear of the switches' edges, and its decision
-# is DEC 20 ns later, once the latch phase has written it. Periods count from the third PHOS fall
-# after ENA rises, once the loop has run. The trip is halfway between the
-# highest reading that found TAP low and the lowest that found it high.
+# is DEC 20 ns later, once the latch phase has written it. Periods count from
+# the third PHOS fall after ENA rises, once the loop has run. The trip is
+# halfway between the highest reading that found TAP low and the lowest that
+# found it high.
 proc comparator::offset {table} {
     set times [window::column $table time]
     set level [window::threshold $table]

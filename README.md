@@ -60,7 +60,7 @@ The decision noise does not appear in the transient runs, which are noiseless. I
 
 ## Running it
 
-The whole macro regulating at typical, printing its figures:
+The whole macro regulating at typical, printing its figures at no load, 5 uA and 50 uA (the no-load run takes about 25 CPU minutes, because it must hold two whole pump intervals of about 4 us):
 
     make regulate
 
