@@ -5,9 +5,9 @@ source [file join [file dirname [info script]] window.tcl]
 proc figures {bench table} {
     switch -- $bench {
         regulate {
-            # The first toggle after enable carries the charge that the reset
-            # state left on the flying capacitors, so regulation is looked for
-            # only after it.
+            # The first toggle after enable steps VOUT about twice as far as
+            # the later ones (the cause in the pump is not found yet), so
+            # regulation is looked for only after it.
             set first [lindex [window::toggles $table] 0]
             if {$first eq ""} {
                 error "the pump never toggles"
