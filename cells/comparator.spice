@@ -133,17 +133,4 @@ xmwr3 WR2 WE VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 p
 * set-reset latch, cleared while ENA is low
 xqs SN DECB VSS VSS VDD VDD DEC sky130_fd_sc_hd__nand2_1
 xqr RN DEC ENA VSS VSS VDD VDD DECB sky130_fd_sc_hd__nand3_1
-
-* wire load estimates
-cwl1 L1 VSS 3f
-cwl2 L2 VSS 3f
-cwy1 Y1 VSS 2f
-cwy2 Y2 VSS 2f
-cwg1 G1 VSS 3f
-cwg2 G2 VSS 3f
-cwtl TL VSS 3f
-cwlt LT VSS 2f
-cwsn SN VSS 2f
-cwrn RN VSS 2f
-cwdec DEC VSS 3f
 .ends comparator

@@ -5,9 +5,4 @@
 .subckt core VDD VSS TAP VREF PHOS PHOSB PHL PHLB ENA DEC
 xcomp VDD VSS TAP VREF PHOS PHOSB PHL PHLB ENA VBN Y1 Y2 DEC comparator
 xloop VDD VSS Y1 Y2 PHOS PHOSB ENA VBN offset_loop
-
-* wire load estimates between the two blocks
-cwy1 Y1 VSS 2f
-cwy2 Y2 VSS 2f
-cwvbn VBN VSS 6f
 .ends core

@@ -66,13 +66,4 @@ xmctb CT VBN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=
 xmctc CT VBN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmctd CT VBN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmcte CT VBN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-
-* wire load estimates
-cwo1 O1 VSS 4f
-cwo2 O2 VSS 4f
-cwh1 H1 VSS 4f
-cwh2 H2 VSS 4f
-cwat AT VSS 2f
-cwct CT VSS 2f
-cwvbn VBN VSS 10f
 .ends offset_loop

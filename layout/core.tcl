@@ -1,0 +1,622 @@
+# sugar-lift core, drawn with the kit's device generators
+
+set root [file normalize [file join [file dirname [info script]] ..]]
+set pdk [file join $::env(PDK_ROOT) sky130A]
+set work [file join $root build layout]
+file mkdir $work
+source [file join $root layout netlist.tcl]
+source [file join $root layout placement.tcl]
+
+addpath [file join $pdk libs.ref sky130_fd_sc_hd mag]
+addpath $work
+snap internal
+
+# Every length below is in Magic's internal unit of 5 nm.
+set grid 5e-3
+set device_gap 120
+set track_pitch 140
+set std_track_pitch 160
+set trunk_pitch 160
+set channel_margin 100
+set channel_min 400
+set trunk_clearance 300
+set cap_margin 300
+
+# schematic
+set subckts [netlist::read_file [file join $root cells core.spice]]
+set schematic [netlist::flatten $subckts core]
+set ports [dict get $subckts core ports]
+set kit_cells {}
+dict for {name record} $schematic {
+    set model [dict get $record model]
+    if {[string match sky130_fd_sc_hd__* $model] && $model ni $kit_cells} {
+        lappend kit_cells $model
+    }
+}
+set cell_pins [netlist::cell_pins \
+    [file join $pdk libs.ref sky130_fd_sc_hd spice sky130_fd_sc_hd.spice] $kit_cells]
+
+# placement covers the schematic exactly once
+set placed {}
+foreach row $rows {
+    foreach item [lindex $row 1] {
+        if {$item in {D T}} continue
+        if {![dict exists $schematic $item]} { error "placed $item is not in the schematic" }
+        if {$item in $placed} { error "$item is placed twice" }
+        lappend placed $item
+    }
+}
+dict for {name record} $schematic {
+    if {$name ni $placed} { error "$name of the schematic is not placed" }
+}
+
+load core -silent
+snap internal
+
+# drawing helpers
+proc rect {layer x1 y1 x2 y2} {
+    box [expr {min($x1,$x2)}] [expr {min($y1,$y2)}] [expr {max($x1,$x2)}] [expr {max($y1,$y2)}]
+    paint $layer
+}
+proc pad {layer x y size} {
+    set h [expr {$size / 2}]
+    rect $layer [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
+}
+
+proc read_mag {path} {
+    set shapes {}
+    set layer ""
+    set handle [open $path]
+    foreach line [split [read $handle] "\n"] {
+        if {[regexp {^<< (\S+) >>} $line -> layer]} continue
+        if {[string match "rect *" $line] && $layer ne "checkpaint"} {
+            dict lappend shapes $layer [lrange $line 1 4]
+        }
+    }
+    close $handle
+    return $shapes
+}
+
+proc overlaps {a b} {
+    lassign $a ax1 ay1 ax2 ay2
+    lassign $b bx1 by1 bx2 by2
+    expr {$ax1 < $bx2 && $bx1 < $ax2 && $ay1 < $by2 && $by1 < $ay2}
+}
+proc union {boxes} {
+    set x1 1e9; set y1 1e9; set x2 -1e9; set y2 -1e9
+    foreach b $boxes {
+        lassign $b a b2 c d
+        set x1 [expr {min($x1,$a)}]; set y1 [expr {min($y1,$b2)}]
+        set x2 [expr {max($x2,$c)}]; set y2 [expr {max($y2,$d)}]
+    }
+    list [expr {int($x1)}] [expr {int($y1)}] [expr {int($x2)}] [expr {int($y2)}]
+}
+
+# one generated cell for every model and size, with its bounding box and terminal metal
+set generated {}
+proc device_cell {model params} {
+    global generated work
+    set w [dict get $params w]
+    set l [dict get $params l]
+    switch -glob -- $model {
+        sky130_fd_pr__?fet_01v8* {
+            set generator $model
+            set values [list w $w l $l nf 1 m 1 guard 0 topc 0 botc 1]
+        }
+        sky130_fd_pr__res_high_po {
+            set generator sky130_fd_pr__res_high_po_[string map {. p} [format %.2f $w]]
+            set values [list w $w l $l m 1 nx 1 guard 0]
+        }
+        sky130_fd_pr__cap_mim_m3_1 {
+            set generator $model
+            set values [list w $w l $l nx 1 ny 1]
+        }
+        default { error "no generator for $model" }
+    }
+    set name [string map {sky130_fd_pr__ "" . p} "${model}_w${w}_l${l}"]
+    if {[dict exists $generated $name]} { return $name }
+
+    set values [dict merge [sky130::${generator}_defaults] $values]
+    cellname create $name
+    pushstack $name
+    sky130::${generator}_draw $values
+    property library sky130
+    property gencell $generator
+    property parameters $values
+    save [file join $work $name]
+    popstack
+
+    set shapes [read_mag [file join $work $name.mag]]
+    set all {}
+    dict for {layer boxes} $shapes { lappend all {*}$boxes }
+    set info [dict create bbox [union $all] kind [lindex [split $model _] end]]
+    if {[string match *fet* $model]} {
+        set contacts [dict get $shapes viali]
+        set gate {}
+        set diffusion {}
+        foreach contact $contacts {
+            set is_gate 0
+            foreach poly [dict get $shapes polycont] {
+                if {[overlaps $contact $poly]} { set is_gate 1 }
+            }
+            if {$is_gate} { lappend gate $contact } else { lappend diffusion $contact }
+        }
+        if {[llength $gate] != 1 || [llength $diffusion] != 2} {
+            error "$name: unexpected terminals"
+        }
+        set diffusion [lsort -integer -index 0 $diffusion]
+        set terminals {}
+        foreach role {d g s} contact [list [lindex $diffusion 0] $gate [lindex $diffusion 1]] {
+            set metal {}
+            foreach box [dict get $shapes metal1] {
+                if {[overlaps $box [lindex $contact 0]] || [overlaps $box $contact]} {
+                    lappend metal $box
+                }
+            }
+            dict set terminals $role [union [concat $metal [list [join $contact]]]]
+        }
+        dict set info terminals $terminals
+        dict set info kind mos
+    } elseif {[string match *res* $model]} {
+        set contacts [lsort -integer -index 1 [dict get $shapes viali]]
+        set terminals {}
+        foreach role {n p} contact [list [lindex $contacts 0] [lindex $contacts end]] {
+            set metal [list $contact]
+            foreach box [dict get $shapes metal1] {
+                if {[overlaps $box $contact]} { lappend metal $box }
+            }
+            dict set terminals $role [union $metal]
+        }
+        dict set info terminals $terminals
+        dict set info kind res
+    } else {
+        dict set info kind cap
+        dict set info plate [union [dict get $shapes metal3]]
+        dict set info contact [union [dict get $shapes via3]]
+        dict set info top [union [dict get $shapes mimcapcontact]]
+    }
+    dict set generated $name $info
+    return $name
+}
+
+# substrate and well taps
+proc tap_cell {type} {
+    set name tap_$type
+    if {$type eq "p"} {
+        set diff psubdiff; set contact psubdiffcont
+    } else {
+        set diff nsubdiff; set contact nsubdiffcont
+    }
+    cellname create $name
+    pushstack $name
+    rect $diff -29 -100 29 100
+    rect $contact -17 -60 17 60
+    rect locali -17 -76 17 76
+    rect viali -17 -50 17 50
+    rect metal1 -23 -62 23 62
+    popstack
+    return $name
+}
+dict set generated tap_p [dict create bbox {-29 -100 29 100} kind tap terminals {t {-23 -62 23 62}}]
+dict set generated tap_n [dict create bbox {-29 -100 29 100} kind tap terminals {t {-23 -62 23 62}}]
+tap_cell p
+tap_cell n
+
+# kit cell pins, one label spot each, near the middle of the cell
+proc kit_pins {cell} {
+    global pdk
+    set path [file join $pdk libs.ref sky130_fd_sc_hd mag $cell.mag]
+    set pins {}
+    set bbox {}
+    set handle [open $path]
+    foreach line [split [read $handle] "\n"] {
+        if {[regexp {^flabel locali s (\d+) (\d+) (\d+) (\d+) .* (\S+)$} $line -> x1 y1 x2 y2 pin]} {
+            set score [expr {abs(($y1 + $y2) / 2 - 238) * 1000 - $x1}]
+            if {![dict exists $pins $pin] || $score < [lindex [dict get $pins $pin] 0]} {
+                dict set pins $pin [list $score $x1 $y1 $x2 $y2]
+            }
+        }
+        if {[regexp {FIXED_BBOX (\S+) (\S+) (\S+) (\S+)} $line -> a b c d]} {
+            set bbox [list $a $b $c $d]
+        }
+    }
+    close $handle
+    set result {}
+    dict for {pin spot} $pins { dict set result $pin [lrange $spot 1 4] }
+    return [list $bbox $result]
+}
+
+# rows: resolve every item to a device with its nets
+proc resolve {kind items} {
+    global schematic
+    set resolved {}
+    set count [llength $items]
+    for {set i 0} {$i < $count} {incr i} {
+        set item [lindex $items $i]
+        if {$item eq "T"} {
+            lappend resolved [list tap [expr {$kind eq "pmos" ? "tap_n" : "tap_p"}] \
+                [expr {$kind eq "pmos" ? "VDD" : "VSS"}] {}]
+            continue
+        }
+        if {$item eq "D"} {
+            # a dummy copies the nearest device of the row, every terminal on its rail
+            set near ""
+            for {set k 1} {$near eq ""} {incr k} {
+                foreach j [list [expr {$i + $k}] [expr {$i - $k}]] {
+                    set other [lindex $items $j]
+                    if {$near eq "" && $other ni {D T ""}} { set near $other }
+                }
+                if {$k > $count} { error "dummy with no device in its row" }
+            }
+            set record [dict get $schematic $near]
+            set rail [expr {[string match *pfet* [dict get $record model]] ? "VDD" : "VSS"}]
+            set cell [device_cell [dict get $record model] [dict get $record params]]
+            lappend resolved [list dummy $cell [list $rail $rail $rail $rail] {}]
+            continue
+        }
+        set record [dict get $schematic $item]
+        set model [dict get $record model]
+        if {[string match sky130_fd_sc_hd__* $model]} {
+            lappend resolved [list kit $model [dict get $record nets] $item]
+        } else {
+            set cell [device_cell $model [dict get $record params]]
+            lappend resolved [list device $cell [dict get $record nets] $item]
+        }
+    }
+    return $resolved
+}
+
+# terminal list of one placed item: {net xcenter width yedge direction}
+proc item_terminals {entry x y flip} {
+    global generated
+    lassign $entry type cell nets name
+    set info [dict get $generated $cell]
+    set result {}
+    switch [dict get $info kind] {
+        mos {
+            foreach role {d g s} net [lrange $nets 0 2] {
+                lassign [dict get $info terminals $role] x1 y1 x2 y2
+                set xc [expr {$x + ($x1 + $x2) / 2}]
+                if {$role eq "g"} {
+                    lappend result [list $net $xc 46 [expr {$y + $y1}] down]
+                } else {
+                    lappend result [list $net $xc 46 [expr {$y + $y2}] up]
+                }
+            }
+        }
+        res {
+            foreach role {p n} net [lrange $nets 0 1] {
+                lassign [dict get $info terminals $role] x1 y1 x2 y2
+                set xc [expr {$x + ($x1 + $x2) / 2}]
+                if {$role eq "p"} {
+                    lappend result [list $net $xc 46 [expr {$y + $y2}] up]
+                } else {
+                    lappend result [list $net $xc 46 [expr {$y + $y1}] down]
+                }
+            }
+        }
+        tap {
+            lappend result [list $nets $x 46 [expr {$y + 62}] up]
+        }
+        cap {
+            lassign [dict get $info plate] px1 py1 px2 py2
+            set sign [expr {$flip ? -1 : 1}]
+            set ypad [expr {$y + $py1 + 100}]
+            lappend result [list [lindex $nets 0] [expr {$x + $sign * ($px1 - 180)}] 46 [expr {$ypad - 40}] down]
+            lappend result [list [lindex $nets 1] [expr {$x + $sign * ($px2 + 180)}] 46 [expr {$ypad - 40}] down]
+        }
+    }
+    return $result
+}
+
+# cap plates: the top plate leaves on metal4 over the edge of the bottom plate, away from the
+# generator's metal4 strip, which carries the bottom plate
+proc cap_wiring {cell x y flip} {
+    global generated
+    set info [dict get $generated $cell]
+    lassign [dict get $info plate] px1 py1 px2 py2
+    lassign [dict get $info contact] cx1 cy1 cx2 cy2
+    lassign [dict get $info top] tx1 ty1 tx2 ty2
+    set sign [expr {$flip ? -1 : 1}]
+    set ypad [expr {$y + $py1 + 100}]
+    set top [expr {$x + $sign * ($px1 - 180)}]
+    set bottom [expr {$x + $sign * ($px2 + 180)}]
+    rect metal4 [expr {$x + $sign * ($tx1 + 40)}] [expr {$ypad - 40}] $top [expr {$ypad + 40}]
+    foreach layer {via3 via2 via1} { pad $layer $top $ypad 80 }
+    rect metal4 [expr {$x + $sign * $cx1}] [expr {$ypad - 40}] $bottom [expr {$ypad + 40}]
+    foreach layer {via3 via2 via1} { pad $layer $bottom $ypad 80 }
+}
+
+# first pass: items, sizes and the nets that leave each row upward and downward
+set layout_rows {}
+foreach row $rows {
+    lassign $row kind items
+    set entries [resolve $kind $items]
+    set widths {}
+    set height 0
+    set bottom 0
+    foreach entry $entries {
+        lassign $entry type cell
+        if {$type eq "kit"} {
+            lassign [kit_pins $cell] bbox
+            lappend widths [expr {[lindex $bbox 2] - [lindex $bbox 0]}]
+            set height 544
+        } else {
+            lassign [dict get $generated $cell bbox] x1 y1 x2 y2
+            set margin [expr {[dict get $generated $cell kind] eq "cap" ? $cap_margin : 0}]
+            lappend widths [expr {$x2 - $x1 + $device_gap + 2 * $margin}]
+            set height [expr {max($height, $y2 - $y1)}]
+        }
+    }
+    lappend layout_rows [dict create kind $kind entries $entries widths $widths height $height]
+}
+
+# kit cell row: taps between every pair of cells keep neighbouring pins apart
+proc kit_row_items {entries} {
+    set result [list [list kittap sky130_fd_sc_hd__tapvpwrvgnd_1 {} {}]]
+    foreach entry $entries {
+        lappend result $entry [list kittap sky130_fd_sc_hd__tapvpwrvgnd_1 {} {}]
+    }
+    return $result
+}
+
+# second pass: placement, row by row from the kit cell row upward
+set terminals_by_row {}
+set y 0
+set row_box {}
+set row_tracks {}
+set row_kind {}
+set row_index 0
+foreach row $layout_rows {
+    set kind [dict get $row kind]
+    set entries [dict get $row entries]
+    set terminals {}
+    if {$kind eq "std"} {
+        set entries [kit_row_items $entries]
+        set width 0
+        foreach entry $entries {
+            lassign [kit_pins [lindex $entry 1]] bbox
+            incr width [expr {[lindex $bbox 2] - [lindex $bbox 0]}]
+        }
+        set x [expr {-($width / 2 / 46) * 46}]
+        set row_left $x
+        set count 0
+        foreach entry $entries {
+            lassign $entry type cell nets name
+            lassign [kit_pins $cell] bbox pins
+            set instance [getcell $cell child 0 0 parent $x $y]
+            if {$type eq "kit"} {
+                select cell $instance
+                identify $name
+                set order [dict get $cell_pins $cell]
+                set spots {}
+                foreach pin $order net $nets {
+                    if {$pin in {VGND VNB VPB VPWR}} continue
+                    lassign [dict get $pins $pin] x1 y1 x2 y2
+                    lappend spots [list $net [expr {$x + ($x1 + $x2) / 2}] [expr {$y + ($y1 + $y2) / 2}]]
+                }
+                foreach spot $spots {
+                    lassign $spot net xc yc
+                    pad viali $xc $yc 34
+                    pad metal1 $xc $yc 64
+                    pad via1 $xc $yc 64
+                    # a pin with another pin straight above it leaves sideways into the tap cell
+                    set xs $xc
+                    foreach other $spots {
+                        if {abs([lindex $other 1] - $xc) < 92 && [lindex $other 2] > $yc} {
+                            set xs [expr {$xc - 92}]
+                        }
+                    }
+                    if {$xs != $xc} { rect metal2 $xs [expr {$yc - 32}] $xc [expr {$yc + 32}] }
+                    lappend terminals [list $net $xs 40 $yc up]
+                }
+            }
+            incr x [expr {[lindex $bbox 2] - [lindex $bbox 0]}]
+        }
+        # rails reach the supply tracks at both ends of the row
+        set left_tap [expr {$row_left + 46}]
+        set right_tap [expr {$x - 46}]
+        pad via1 $left_tap [expr {$y + 544}] 64
+        pad via1 $right_tap $y 64
+        lappend terminals [list VDD $left_tap 40 [expr {$y + 544}] up]
+        lappend terminals [list VSS $right_tap 40 $y up]
+        set top [expr {$y + 592}]
+        dict set row_box $row_index [list $row_left $y $x $top]
+    } else {
+        set widths [dict get $row widths]
+        set width 0
+        foreach w $widths { incr width $w }
+        set x [expr {-$width / 2}]
+        set row_left $x
+        set flips [dict exists $row flip]
+        set index 0
+        foreach entry $entries w $widths {
+            lassign $entry type cell nets name
+            lassign [dict get $generated $cell bbox] x1 y1 x2 y2
+            set flip [expr {$type eq "device" && [dict get $generated $cell kind] eq "cap" && $index == 0}]
+            set margin [expr {[dict get $generated $cell kind] eq "cap" ? $cap_margin : 0}]
+            set xo [expr {($flip ? $x + $x2 : $x - $x1) + $device_gap / 2 + $margin}]
+            set yo [expr {$y - $y1}]
+            if {$flip} {
+                set instance [getcell $cell h child 0 0 parent $xo $yo]
+            } else {
+                set instance [getcell $cell child 0 0 parent $xo $yo]
+            }
+            if {$name ne ""} {
+                select cell $instance
+                identify $name
+            }
+            if {[dict get $generated $cell kind] eq "cap"} { cap_wiring $cell $xo $yo $flip }
+            lappend terminals {*}[item_terminals $entry $xo $yo $flip]
+            incr x $w
+            incr index
+        }
+        set top [expr {$y + [dict get $row height]}]
+        dict set row_box $row_index [list $row_left $y $x $top]
+        if {$kind eq "pmos"} {
+            rect nwell [expr {$row_left - 40}] [expr {$y - 60}] [expr {$x + 40}] [expr {$top + 60}]
+        }
+    }
+    dict set terminals_by_row $row_index $terminals
+
+    # channel above: upward nets of this row, then downward nets of the next row
+    set up {}
+    foreach t $terminals {
+        if {[lindex $t 4] eq "up" && [lindex $t 0] ni $up} { lappend up [lindex $t 0] }
+    }
+    set next [lindex $layout_rows [expr {$row_index + 1}]]
+    set down {}
+    if {$next ne ""} {
+        foreach entry [dict get $next entries] {
+            lassign $entry type cell nets
+            if {$type eq "device" || $type eq "dummy"} {
+                set info [dict get $generated $cell]
+                if {[dict get $info kind] eq "mos" && [lindex $nets 1] ni $down} { lappend down [lindex $nets 1] }
+                if {[dict get $info kind] eq "res" && [lindex $nets 1] ni $down} { lappend down [lindex $nets 1] }
+                if {[dict get $info kind] eq "cap"} {
+                    foreach net [lrange $nets 0 1] { if {$net ni $down} { lappend down $net } }
+                }
+            }
+        }
+    }
+    set pitch [expr {$kind eq "std" ? $std_track_pitch : $track_pitch}]
+    set height [expr {2 * $channel_margin + [llength $up] * $pitch + [llength $down] * $track_pitch}]
+    set height [expr {max($height, $channel_min)}]
+    set tracks {}
+    set i 0
+    foreach net $up {
+        dict set tracks up $net [expr {$top + $channel_margin + $i * $pitch}]
+        incr i
+    }
+    set next_bottom [expr {$top + $height}]
+    set i 0
+    foreach net $down {
+        dict set tracks down $net [expr {$next_bottom - $channel_margin - $i * $track_pitch}]
+        incr i
+    }
+    dict set row_tracks $row_index $tracks
+    dict set row_kind $row_index $kind
+    set y $next_bottom
+    incr row_index
+}
+
+# stubs from every terminal to its track
+set segments {}
+set track_layer {}
+dict for {row_index terminals} $terminals_by_row {
+    set std [expr {[dict get $row_kind $row_index] eq "std"}]
+    foreach terminal $terminals {
+        lassign $terminal net xc width yedge direction
+        if {$direction eq "up"} {
+            set channel $row_index
+        } else {
+            set channel [expr {$row_index - 1}]
+        }
+        set ytrack [dict get $row_tracks $channel $direction $net]
+        set h [expr {$width / 2}]
+        if {$std} {
+            rect metal2 [expr {$xc - $h}] $yedge [expr {$xc + $h}] $ytrack
+            pad via2 $xc $ytrack 80
+            set layer metal3
+        } else {
+            rect metal1 [expr {$xc - $h}] $yedge [expr {$xc + $h}] $ytrack
+            pad via1 $xc $ytrack 64
+            set layer metal2
+        }
+        set key [list $channel $direction $net]
+        dict lappend segments $key $xc
+        dict set track_layer $key $layer
+    }
+}
+
+# trunks on metal4 beside the rows, the first net of each pair on the left and its partner mirrored
+set net_tracks {}
+dict for {key xs} $segments { dict lappend net_tracks [lindex $key 2] $key }
+set xmin 1000000000
+set xmax -1000000000
+dict for {index box} $row_box {
+    set xmin [expr {min($xmin, [lindex $box 0])}]
+    set xmax [expr {max($xmax, [lindex $box 2])}]
+}
+set trunk_nets {}
+dict for {net keys} $net_tracks {
+    if {[llength $keys] > 1 || $net in $ports} { lappend trunk_nets $net }
+}
+set trunk_x {}
+set left 0
+set right 0
+foreach net [lsort $trunk_nets] {
+    if {[dict exists $trunk_x $net]} continue
+    if {[regexp {^(.*)1$} $net -> stem] && "${stem}2" in $trunk_nets} {
+        set slot [expr {max($left, $right)}]
+        dict set trunk_x $net [expr {$xmin - $trunk_clearance - $slot * $trunk_pitch}]
+        dict set trunk_x ${stem}2 [expr {$xmax + $trunk_clearance + $slot * $trunk_pitch}]
+        set left [expr {$slot + 1}]
+        set right [expr {$slot + 1}]
+    }
+}
+foreach net [lsort $trunk_nets] {
+    if {[dict exists $trunk_x $net]} continue
+    if {$left <= $right} {
+        dict set trunk_x $net [expr {$xmin - $trunk_clearance - $left * $trunk_pitch}]
+        incr left
+    } else {
+        dict set trunk_x $net [expr {$xmax + $trunk_clearance + $right * $trunk_pitch}]
+        incr right
+    }
+}
+
+# tracks, and their vias onto the trunks
+set trunk_span {}
+dict for {key xs} $segments {
+    lassign $key channel direction net
+    set ytrack [dict get $row_tracks $channel $direction $net]
+    set layer [dict get $track_layer $key]
+    set x1 [expr {[tcl::mathfunc::min {*}$xs] - 40}]
+    set x2 [expr {[tcl::mathfunc::max {*}$xs] + 40}]
+    if {[dict exists $trunk_x $net]} {
+        set tx [dict get $trunk_x $net]
+        set x1 [expr {min($x1, $tx - 40)}]
+        set x2 [expr {max($x2, $tx + 40)}]
+        if {$layer eq "metal2"} { pad via2 $tx $ytrack 80 }
+        pad via3 $tx $ytrack 80
+        dict lappend trunk_span $net $ytrack
+    }
+    rect $layer $x1 [expr {$ytrack - 30}] $x2 [expr {$ytrack + 30}]
+}
+dict for {net ys} $trunk_span {
+    set tx [dict get $trunk_x $net]
+    rect metal4 [expr {$tx - 40}] [expr {[tcl::mathfunc::min {*}$ys] - 40}] \
+        [expr {$tx + 40}] [expr {[tcl::mathfunc::max {*}$ys] + 40}]
+}
+
+# labels: every port, and every inner net that a bench probes
+proc label_text {net} { return $net }
+proc place_label {net port} {
+    global trunk_span trunk_x segments row_tracks track_layer
+    if {[dict exists $trunk_span $net]} {
+        set x [dict get $trunk_x $net]
+        set y [tcl::mathfunc::max {*}[dict get $trunk_span $net]]
+        set layer metal4
+    } else {
+        set key ""
+        dict for {k xs} $segments { if {[lindex $k 2] eq $net} { set key $k } }
+        if {$key eq ""} { error "net $net has no wire to label" }
+        set x [lindex [dict get $segments $key] 0]
+        set y [dict get $row_tracks [lindex $key 0] [lindex $key 1] $net]
+        set layer [dict get $track_layer $key]
+    }
+    box $x $y $x $y
+    label [label_text $net] c $layer
+    if {$port} { port make }
+}
+foreach net $ports { place_label $net 1 }
+foreach net {xcomp/G1 xcomp/G2 Y1 Y2 xcomp/L1 xcomp/L2 xloop/O1 xloop/O2 xloop/H1 xloop/H2 xloop/K1 xloop/K2} {
+    place_label $net 0
+}
+
+select top cell
+box values 0 0 0 0
+gds write [file join $root build core.gds]
+if {[info exists ::env(CORE_SAVE_MAG)]} { save [file join $work core] }
+quit -noprompt
