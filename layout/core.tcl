@@ -20,7 +20,9 @@ set trunk_pitch 160
 set channel_margin 100
 set channel_min 400
 set trunk_clearance 300
-set cap_margin 300
+# MIM plates keep 1.34 um from unrelated metal3, so their vias sit 2 um out
+set cap_reach 400
+set cap_margin 500
 
 # schematic
 set subckts [netlist::read_file [file join $root cells core.spice]]
@@ -222,7 +224,15 @@ proc kit_pins {cell} {
     }
     close $handle
     set result {}
-    dict for {pin spot} $pins { dict set result $pin [lrange $spot 1 4] }
+    dict for {pin spot} $pins {
+        lassign $spot score x1 y1 x2 y2
+        set xc [expr {($x1 + $x2) / 2}]
+        set yc [expr {min(max(($y1 + $y2) / 2, 108), 436)}]
+        dict set result $pin [list $xc $yc]
+    }
+    # The only label of this output sits on the rail side of its bar, so its via goes on the
+    # bar and its stub leaves midway between the C and B pins.
+    if {$cell eq "sky130_fd_sc_hd__nand3_1"} { dict set result Y {121 108 140} }
     return [list $bbox $result]
 }
 
@@ -268,7 +278,7 @@ proc resolve {kind items} {
 
 # terminal list of one placed item: {net xcenter width yedge direction}
 proc item_terminals {entry x y flip} {
-    global generated
+    global generated cap_reach
     lassign $entry type cell nets name
     set info [dict get $generated $cell]
     set result {}
@@ -302,8 +312,8 @@ proc item_terminals {entry x y flip} {
             lassign [dict get $info plate] px1 py1 px2 py2
             set sign [expr {$flip ? -1 : 1}]
             set ypad [expr {$y + $py1 + 100}]
-            lappend result [list [lindex $nets 0] [expr {$x + $sign * ($px1 - 180)}] 46 [expr {$ypad - 40}] down]
-            lappend result [list [lindex $nets 1] [expr {$x + $sign * ($px2 + 180)}] 46 [expr {$ypad - 40}] down]
+            lappend result [list [lindex $nets 0] [expr {$x + $sign * ($px1 - $cap_reach)}] 46 [expr {$ypad - 40}] down]
+            lappend result [list [lindex $nets 1] [expr {$x + $sign * ($px2 + $cap_reach)}] 46 [expr {$ypad - 40}] down]
         }
     }
     return $result
@@ -312,19 +322,21 @@ proc item_terminals {entry x y flip} {
 # cap plates: the top plate leaves on metal4 over the edge of the bottom plate, away from the
 # generator's metal4 strip, which carries the bottom plate
 proc cap_wiring {cell x y flip} {
-    global generated
+    global generated cap_reach
     set info [dict get $generated $cell]
     lassign [dict get $info plate] px1 py1 px2 py2
     lassign [dict get $info contact] cx1 cy1 cx2 cy2
     lassign [dict get $info top] tx1 ty1 tx2 ty2
     set sign [expr {$flip ? -1 : 1}]
     set ypad [expr {$y + $py1 + 100}]
-    set top [expr {$x + $sign * ($px1 - 180)}]
-    set bottom [expr {$x + $sign * ($px2 + 180)}]
+    set top [expr {$x + $sign * ($px1 - $cap_reach)}]
+    set bottom [expr {$x + $sign * ($px2 + $cap_reach)}]
     rect metal4 [expr {$x + $sign * ($tx1 + 40)}] [expr {$ypad - 40}] $top [expr {$ypad + 40}]
     foreach layer {via3 via2 via1} { pad $layer $top $ypad 80 }
+    pad metal3 $top $ypad 100
     rect metal4 [expr {$x + $sign * $cx1}] [expr {$ypad - 40}] $bottom [expr {$ypad + 40}]
     foreach layer {via3 via2 via1} { pad $layer $bottom $ypad 80 }
+    pad metal3 $bottom $ypad 100
 }
 
 # first pass: items, sizes and the nets that leave each row upward and downward
@@ -392,23 +404,23 @@ foreach row $layout_rows {
                 set spots {}
                 foreach pin $order net $nets {
                     if {$pin in {VGND VNB VPB VPWR}} continue
-                    lassign [dict get $pins $pin] x1 y1 x2 y2
-                    lappend spots [list $net [expr {$x + ($x1 + $x2) / 2}] [expr {$y + ($y1 + $y2) / 2}]]
+                    lassign [dict get $pins $pin] xc yc xstub
+                    if {$xstub eq ""} { set xstub $xc }
+                    lappend spots [list $net [expr {$x + $xc}] [expr {$y + $yc}] [expr {$x + $xstub}]]
                 }
                 foreach spot $spots {
-                    lassign $spot net xc yc
+                    lassign $spot net xc yc xs
                     pad viali $xc $yc 34
                     pad metal1 $xc $yc 64
                     pad via1 $xc $yc 64
                     # a pin with another pin straight above it leaves sideways into the tap cell
-                    set xs $xc
                     foreach other $spots {
-                        if {abs([lindex $other 1] - $xc) < 92 && [lindex $other 2] > $yc} {
+                        if {abs([lindex $other 3] - $xs) < 74 && [lindex $other 2] > $yc} {
                             set xs [expr {$xc - 92}]
                         }
                     }
                     if {$xs != $xc} { rect metal2 $xs [expr {$yc - 32}] $xc [expr {$yc + 32}] }
-                    lappend terminals [list $net $xs 40 $yc up]
+                    lappend terminals [list $net $xs 28 $yc up]
                 }
             }
             incr x [expr {[lindex $bbox 2] - [lindex $bbox 0]}]
@@ -418,8 +430,8 @@ foreach row $layout_rows {
         set right_tap [expr {$x - 46}]
         pad via1 $left_tap [expr {$y + 544}] 64
         pad via1 $right_tap $y 64
-        lappend terminals [list VDD $left_tap 40 [expr {$y + 544}] up]
-        lappend terminals [list VSS $right_tap 40 $y up]
+        lappend terminals [list VDD $left_tap 28 [expr {$y + 544}] up]
+        lappend terminals [list VSS $right_tap 28 $y up]
         set top [expr {$y + 592}]
         dict set row_box $row_index [list $row_left $y $x $top]
     } else {
@@ -572,22 +584,37 @@ dict for {key xs} $segments {
     lassign $key channel direction net
     set ytrack [dict get $row_tracks $channel $direction $net]
     set layer [dict get $track_layer $key]
-    set x1 [expr {[tcl::mathfunc::min {*}$xs] - 40}]
-    set x2 [expr {[tcl::mathfunc::max {*}$xs] + 40}]
+    set xs [lsort -integer -unique $xs]
+    set x1 [expr {[lindex $xs 0] - 40}]
+    set x2 [expr {[lindex $xs end] + 40}]
     if {[dict exists $trunk_x $net]} {
         set tx [dict get $trunk_x $net]
         set x1 [expr {min($x1, $tx - 40)}]
         set x2 [expr {max($x2, $tx + 40)}]
-        if {$layer eq "metal2"} { pad via2 $tx $ytrack 80 }
+        if {$layer eq "metal2"} {
+            pad via2 $tx $ytrack 80
+            pad metal3 $tx $ytrack 100
+        }
         pad via3 $tx $ytrack 80
         dict lappend trunk_span $net $ytrack
     }
-    rect $layer $x1 [expr {$ytrack - 30}] $x2 [expr {$ytrack + 30}]
+    # close pads of one net are joined, so no notch is left between them
+    if {$layer eq "metal2"} {
+        set bridge metal1; set half 32; set reach 92
+    } else {
+        set bridge metal2; set half 40; set reach 108
+    }
+    foreach a [lrange $xs 0 end-1] b [lrange $xs 1 end] {
+        if {$b - $a < $reach} { rect $bridge $a [expr {$ytrack - $half}] $b [expr {$ytrack + $half}] }
+    }
+    set half [expr {$layer eq "metal2" ? 32 : 40}]
+    rect $layer $x1 [expr {$ytrack - $half}] $x2 [expr {$ytrack + $half}]
 }
 dict for {net ys} $trunk_span {
     set tx [dict get $trunk_x $net]
-    rect metal4 [expr {$tx - 40}] [expr {[tcl::mathfunc::min {*}$ys] - 40}] \
-        [expr {$tx + 40}] [expr {[tcl::mathfunc::max {*}$ys] + 40}]
+    set y1 [expr {[tcl::mathfunc::min {*}$ys] - 40}]
+    set y2 [expr {max([tcl::mathfunc::max {*}$ys] + 40, $y1 + 120)}]
+    rect metal4 [expr {$tx - 40}] $y1 [expr {$tx + 40}] $y2
 }
 
 # labels: every port, and every inner net that a bench probes
