@@ -492,7 +492,10 @@ foreach row $layout_rows {
         }
     }
     set pitch [expr {$kind eq "std" ? $std_track_pitch : $track_pitch}]
-    set height [expr {2 * $channel_margin + [llength $up] * $pitch + [llength $down] * $track_pitch}]
+    # metal3 of the trunk vias keeps 1.34 um from the MIM plates above
+    set upper_margin $channel_margin
+    if {$next ne "" && [dict get $next kind] eq "cap"} { set upper_margin 340 }
+    set height [expr {$channel_margin + $upper_margin + [llength $up] * $pitch + [llength $down] * $track_pitch}]
     set height [expr {max($height, $channel_min)}]
     set tracks {}
     set i 0
@@ -503,7 +506,7 @@ foreach row $layout_rows {
     set next_bottom [expr {$top + $height}]
     set i 0
     foreach net $down {
-        dict set tracks down $net [expr {$next_bottom - $channel_margin - $i * $track_pitch}]
+        dict set tracks down $net [expr {$next_bottom - $upper_margin - $i * $track_pitch}]
         incr i
     }
     dict set row_tracks $row_index $tracks
@@ -541,40 +544,78 @@ dict for {row_index terminals} $terminals_by_row {
     }
 }
 
-# trunks on metal4 beside the rows, the first net of each pair on the left and its partner mirrored
+# Trunks on metal4 join the tracks of a net. Each sits on a 0.8 um grid near the middle of its
+# own terminals, so the tracks stay short, and the second net of a pair takes the mirror slot.
 set net_tracks {}
 dict for {key xs} $segments { dict lappend net_tracks [lindex $key 2] $key }
-set xmin 1000000000
-set xmax -1000000000
-dict for {index box} $row_box {
-    set xmin [expr {min($xmin, [lindex $box 0])}]
-    set xmax [expr {max($xmax, [lindex $box 2])}]
-}
 set trunk_nets {}
 dict for {net keys} $net_tracks {
     if {[llength $keys] > 1 || $net in $ports} { lappend trunk_nets $net }
 }
-set trunk_x {}
-set left 0
-set right 0
-foreach net [lsort $trunk_nets] {
-    if {[dict exists $trunk_x $net]} continue
-    if {[regexp {^(.*)1$} $net -> stem] && "${stem}2" in $trunk_nets} {
-        set slot [expr {max($left, $right)}]
-        dict set trunk_x $net [expr {$xmin - $trunk_clearance - $slot * $trunk_pitch}]
-        dict set trunk_x ${stem}2 [expr {$xmax + $trunk_clearance + $slot * $trunk_pitch}]
-        set left [expr {$slot + 1}]
-        set right [expr {$slot + 1}]
+proc net_span {net} {
+    global net_tracks segments row_tracks
+    set xs {}
+    set ys {}
+    foreach key [dict get $net_tracks $net] {
+        lappend xs {*}[dict get $segments $key]
+        lappend ys [dict get $row_tracks [lindex $key 0] [lindex $key 1] $net]
     }
+    set xs [lsort -real $xs]
+    list [lindex $xs [expr {[llength $xs] / 2}]] [tcl::mathfunc::min {*}$ys] [tcl::mathfunc::max {*}$ys]
 }
-foreach net [lsort $trunk_nets] {
+set slot_use {}
+proc slot_free {slot y1 y2} {
+    global slot_use
+    if {![dict exists $slot_use $slot]} { return 1 }
+    foreach span [dict get $slot_use $slot] {
+        if {$y1 < [lindex $span 1] + 200 && [lindex $span 0] < $y2 + 200} { return 0 }
+    }
+    return 1
+}
+proc slot_x {slot} { expr {$slot * $::trunk_pitch + $::trunk_pitch / 2} }
+set trunk_x {}
+set order {}
+foreach net $trunk_nets {
+    lassign [net_span $net] xm y1 y2
+    lappend order [list $net [expr {$y2 - $y1}]]
+}
+foreach item [lsort -integer -decreasing -index 1 $order] {
+    set net [lindex $item 0]
     if {[dict exists $trunk_x $net]} continue
-    if {$left <= $right} {
-        dict set trunk_x $net [expr {$xmin - $trunk_clearance - $left * $trunk_pitch}]
-        incr left
-    } else {
-        dict set trunk_x $net [expr {$xmax + $trunk_clearance + $right * $trunk_pitch}]
-        incr right
+    set partner ""
+    if {[regexp {^(.*)1$} $net -> stem] && "${stem}2" in $trunk_nets} { set partner ${stem}2 }
+    if {[regexp {^(.*)2$} $net -> stem] && "${stem}1" in $trunk_nets} { set partner ${stem}1 }
+    lassign [net_span $net] xm y1 y2
+    set want [expr {int(floor(double($xm) / $trunk_pitch))}]
+    if {$partner ne ""} {
+        lassign [net_span $partner] pxm py1 py2
+        set y1 [expr {min($y1, $py1)}]
+        set y2 [expr {max($y2, $py2)}]
+        set want [expr {int(floor((abs($xm) + abs($pxm)) / 2.0 / $trunk_pitch))}]
+        if {$want < 1} { set want 1 }
+        set sign [expr {$xm < 0 ? -1 : 1}]
+    }
+    for {set step 0} {1} {incr step} {
+        set found ""
+        foreach slot [list [expr {$want + $step}] [expr {$want - $step}]] {
+            if {$found ne ""} break
+            if {$partner eq ""} {
+                if {[slot_free $slot $y1 $y2]} { set found $slot }
+            } else {
+                if {$slot < 0} continue
+                set mine [expr {$sign > 0 ? $slot : -$slot - 1}]
+                set theirs [expr {-$mine - 1}]
+                if {[slot_free $mine $y1 $y2] && [slot_free $theirs $y1 $y2]} { set found $mine }
+            }
+        }
+        if {$found ne ""} break
+    }
+    dict lappend slot_use $found [list $y1 $y2]
+    dict set trunk_x $net [slot_x $found]
+    if {$partner ne ""} {
+        set theirs [expr {-$found - 1}]
+        dict lappend slot_use $theirs [list $y1 $y2]
+        dict set trunk_x $partner [slot_x $theirs]
     }
 }
 
