@@ -2,7 +2,7 @@
 
 CONFIG := signoff/sugar_lift.toml
 
-.PHONY: all test regulate trim signoff
+.PHONY: all test regulate trim signoff layout plots
 
 all: test
 
@@ -21,3 +21,15 @@ trim:
 # the whole sign-off
 signoff:
 	signoff run $(CONFIG)
+
+# the core's layout, drawn by Magic with the kit's device generators, to build/core.gds
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout:
+	mkdir -p build
+	$(MAGIC) layout/core.tcl > build/layout.log 2>&1 || (tail -20 build/layout.log; false)
+	test -s build/core.gds
+
+# picture of the drawn core
+plots: layout
+	$(PYTHON_EXE) layout/plot.py build/core.gds doc/core.png
