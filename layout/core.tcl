@@ -659,7 +659,9 @@ dict for {net ys} $trunk_span {
 }
 
 # labels: every port, and every inner net that a bench probes
-proc label_text {net} { return $net }
+# A flattened extraction names the inner net n of instance x1 as x1_n, and Magic drops a label
+# with a slash, so the labels are spelled the same way.
+proc label_text {net} { string map {/ _} $net }
 proc place_label {net port} {
     global trunk_span trunk_x segments row_tracks track_layer
     if {[dict exists $trunk_span $net]} {
