@@ -15,6 +15,7 @@ snap internal
 set grid 5e-3
 set device_gap 120
 set track_pitch 140
+set track_half 16
 set std_track_pitch 160
 set trunk_pitch 160
 set channel_margin 100
@@ -42,6 +43,7 @@ set cell_pins [netlist::cell_pins \
 set placed {}
 foreach row $rows {
     foreach item [lindex $row 1] {
+        set item [string trimright $item ^]
         if {$item in {D T}} continue
         if {![dict exists $schematic $item]} { error "placed $item is not in the schematic" }
         if {$item in $placed} { error "$item is placed twice" }
@@ -240,6 +242,7 @@ proc kit_pins {cell} {
 proc resolve {kind items} {
     global schematic
     set resolved {}
+    set previous {}
     set count [llength $items]
     for {set i 0} {$i < $count} {incr i} {
         set item [lindex $items $i]
@@ -254,6 +257,7 @@ proc resolve {kind items} {
             for {set k 1} {$near eq ""} {incr k} {
                 foreach j [list [expr {$i + $k}] [expr {$i - $k}]] {
                     set other [lindex $items $j]
+                    set other [string trimright $other ^]
                     if {$near eq "" && $other ni {D T ""}} { set near $other }
                 }
                 if {$k > $count} { error "dummy with no device in its row" }
@@ -264,13 +268,28 @@ proc resolve {kind items} {
             lappend resolved [list dummy $cell [list $rail $rail $rail $rail] {}]
             continue
         }
+        set raised [string match *^ $item]
+        set item [string trimright $item ^]
         set record [dict get $schematic $item]
         set model [dict get $record model]
         if {[string match sky130_fd_sc_hd__* $model]} {
             lappend resolved [list kit $model [dict get $record nets] $item]
         } else {
             set cell [device_cell $model [dict get $record params]]
-            lappend resolved [list device $cell [dict get $record nets] $item]
+            set nets [dict get $record nets]
+            if {[string match *res* $model]} {
+                # A resistor string runs up and down the row like a serpentine, so every
+                # inner node joins two neighbouring ends on the same side.
+                lassign $nets first second body
+                lassign $previous top bottom
+                if {$first eq $bottom || $second eq $top} {
+                    set nets [list $second $first $body]
+                } elseif {$first ne $top && $second ne $bottom && !$raised} {
+                    set nets [list $second $first $body]
+                }
+                set previous [lrange $nets 0 1]
+            }
+            lappend resolved [list device $cell $nets $item]
         }
     }
     return $resolved
@@ -284,9 +303,10 @@ proc item_terminals {entry x y flip} {
     set result {}
     switch [dict get $info kind] {
         mos {
+            set sign [expr {$flip ? -1 : 1}]
             foreach role {d g s} net [lrange $nets 0 2] {
                 lassign [dict get $info terminals $role] x1 y1 x2 y2
-                set xc [expr {$x + ($x1 + $x2) / 2}]
+                set xc [expr {$x + $sign * ($x1 + $x2) / 2}]
                 if {$role eq "g"} {
                     lappend result [list $net $xc 46 [expr {$y + $y1}] down]
                 } else {
@@ -337,6 +357,52 @@ proc cap_wiring {cell x y flip} {
     rect metal4 [expr {$x + $sign * $cx1}] [expr {$ypad - 40}] $bottom [expr {$ypad + 40}]
     foreach layer {via3 via2 via1} { pad $layer $bottom $ypad 80 }
     pad metal3 $bottom $ypad 100
+}
+
+# Net classes for the order of tracks in a channel: the matched nets run nearest the devices,
+# the supplies next as a shield, and the clocks and logic farthest away.
+set matched {Y1 Y2 xcomp/G1 xcomp/G2 xcomp/L1 xcomp/L2 xloop/O1 xloop/O2 xloop/H1 xloop/H2 xloop/K1 xloop/K2}
+set clocks {PHOS PHOSB PHL PHLB ENA DEC xcomp/ISO xcomp/ISOB xcomp/EQ xcomp/EQB xcomp/PHLD
+    xcomp/PD0 xcomp/PD1 xcomp/PD2 xcomp/WE xcomp/SN xcomp/RN xcomp/DECB xloop/ENAB}
+proc net_class {net} {
+    global matched clocks
+    if {$net in $matched} { return 0 }
+    if {$net in {VDD VSS}} { return 1 }
+    if {$net in $clocks} { return 3 }
+    return 2
+}
+# The two nets of a pair take turns nearest the devices, from one channel to the next.
+proc track_order {nets turn} {
+    set keyed {}
+    set index 0
+    foreach net $nets {
+        set rank [lsearch -exact $::matched $net]
+        if {$rank >= 0 && $turn % 2} { set rank [expr {$rank ^ 1}] }
+        lappend keyed [list [net_class $net] $rank $index $net]
+        incr index
+    }
+    set result {}
+    foreach item [lsort -command compare_tracks $keyed] { lappend result [lindex $item 3] }
+    return $result
+}
+# an empty track after every matched net gives both nets of a pair the same neighbours
+proc spaced {nets} {
+    set result {}
+    set previous 2
+    foreach net $nets {
+        set class [net_class $net]
+        if {$previous == 0} { lappend result - }
+        lappend result $net
+        set previous $class
+    }
+    return $result
+}
+proc compare_tracks {a b} {
+    foreach i {0 1 2} {
+        set d [expr {[lindex $a $i] - [lindex $b $i]}]
+        if {$d != 0} { return $d }
+    }
+    return 0
 }
 
 # first pass: items, sizes and the nets that leave each row upward and downward
@@ -440,12 +506,15 @@ foreach row $layout_rows {
         foreach w $widths { incr width $w }
         set x [expr {-$width / 2}]
         set row_left $x
-        set flips [dict exists $row flip]
         set index 0
         foreach entry $entries w $widths {
             lassign $entry type cell nets name
             lassign [dict get $generated $cell bbox] x1 y1 x2 y2
-            set flip [expr {$type eq "device" && [dict get $generated $cell kind] eq "cap" && $index == 0}]
+            # The right half is drawn as the mirror image of the left, and the first MIM
+            # faces its partner.
+            set kind_of [dict get $generated $cell kind]
+            set centre [expr {$x + $w / 2}]
+            set flip [expr {($kind_of eq "cap" && $index == 0) || ($kind_of eq "mos" && $centre > 0)}]
             set margin [expr {[dict get $generated $cell kind] eq "cap" ? $cap_margin : 0}]
             set xo [expr {($flip ? $x + $x2 : $x - $x1) + $device_gap / 2 + $margin}]
             set yo [expr {$y - $y1}]
@@ -465,6 +534,7 @@ foreach row $layout_rows {
         }
         set top [expr {$y + [dict get $row height]}]
         dict set row_box $row_index [list $row_left $y $x $top]
+        if {$kind eq "cap"} { set cap_box [list $row_left $y $x $top] }
         if {$kind eq "pmos"} {
             rect nwell [expr {$row_left - 40}] [expr {$y - 60}] [expr {$x + 40}] [expr {$top + 60}]
         }
@@ -491,6 +561,8 @@ foreach row $layout_rows {
             }
         }
     }
+    set up [spaced [track_order $up $row_index]]
+    set down [spaced [track_order $down [expr {$row_index + 1}]]]
     set pitch [expr {$kind eq "std" ? $std_track_pitch : $track_pitch}]
     # metal3 of the trunk vias keeps 1.34 um from the MIM plates above
     set upper_margin $channel_margin
@@ -500,13 +572,13 @@ foreach row $layout_rows {
     set tracks {}
     set i 0
     foreach net $up {
-        dict set tracks up $net [expr {$top + $channel_margin + $i * $pitch}]
+        if {$net ne "-"} { dict set tracks up $net [expr {$top + $channel_margin + $i * $pitch}] }
         incr i
     }
     set next_bottom [expr {$top + $height}]
     set i 0
     foreach net $down {
-        dict set tracks down $net [expr {$next_bottom - $upper_margin - $i * $track_pitch}]
+        if {$net ne "-"} { dict set tracks down $net [expr {$next_bottom - $upper_margin - $i * $track_pitch}] }
         incr i
     }
     dict set row_tracks $row_index $tracks
@@ -565,7 +637,13 @@ proc net_span {net} {
 }
 set slot_use {}
 proc slot_free {slot y1 y2} {
-    global slot_use
+    global slot_use cap_box
+    # no trunk crosses the metal4 of the MIM row
+    if {[info exists cap_box]} {
+        lassign $cap_box cx1 cy1 cx2 cy2
+        set x [slot_x $slot]
+        if {$y1 < $cy2 + 200 && $cy1 < $y2 + 200 && $x > $cx1 - 200 && $x < $cx2 + 200} { return 0 }
+    }
     if {![dict exists $slot_use $slot]} { return 1 }
     foreach span [dict get $slot_use $slot] {
         if {$y1 < [lindex $span 1] + 200 && [lindex $span 0] < $y2 + 200} { return 0 }
@@ -579,8 +657,27 @@ foreach net $trunk_nets {
     lassign [net_span $net] xm y1 y2
     lappend order [list $net [expr {$y2 - $y1}]]
 }
+proc near_matched {slot y1 y2} {
+    global slot_use slot_matched
+    foreach other [list [expr {$slot - 1}] $slot [expr {$slot + 1}]] {
+        if {![dict exists $slot_matched $other]} continue
+        foreach span [dict get $slot_matched $other] {
+            if {$y1 < [lindex $span 1] + 200 && [lindex $span 0] < $y2 + 200} { return 1 }
+        }
+    }
+    return 0
+}
+set slot_matched {}
+set pairs_first {}
 foreach item [lsort -integer -decreasing -index 1 $order] {
+    if {[net_class [lindex $item 0]] == 0} { lappend pairs_first $item }
+}
+foreach item [lsort -integer -decreasing -index 1 $order] {
+    if {[net_class [lindex $item 0]] != 0} { lappend pairs_first $item }
+}
+foreach item $pairs_first {
     set net [lindex $item 0]
+    set keep_clear [expr {[net_class $net] != 0}]
     if {[dict exists $trunk_x $net]} continue
     set partner ""
     if {[regexp {^(.*)1$} $net -> stem] && "${stem}2" in $trunk_nets} { set partner ${stem}2 }
@@ -600,8 +697,13 @@ foreach item [lsort -integer -decreasing -index 1 $order] {
         foreach slot [list [expr {$want + $step}] [expr {$want - $step}]] {
             if {$found ne ""} break
             if {$partner eq ""} {
-                if {[slot_free $slot $y1 $y2]} { set found $slot }
+                # other nets leave the slots beside a matched trunk empty, so both
+                # trunks of a pair see the same neighbours
+                if {[slot_free $slot $y1 $y2] && !($keep_clear && [near_matched $slot $y1 $y2])} {
+                    set found $slot
+                }
             } else {
+                if {$keep_clear && ([near_matched $slot $y1 $y2] || [near_matched [expr {-$slot - 1}] $y1 $y2])} continue
                 if {$slot < 0} continue
                 set mine [expr {$sign > 0 ? $slot : -$slot - 1}]
                 set theirs [expr {-$mine - 1}]
@@ -612,9 +714,11 @@ foreach item [lsort -integer -decreasing -index 1 $order] {
     }
     dict lappend slot_use $found [list $y1 $y2]
     dict set trunk_x $net [slot_x $found]
+    if {!$keep_clear} { dict lappend slot_matched $found [list $y1 $y2] }
     if {$partner ne ""} {
         set theirs [expr {-$found - 1}]
         dict lappend slot_use $theirs [list $y1 $y2]
+        if {!$keep_clear} { dict lappend slot_matched $theirs [list $y1 $y2] }
         dict set trunk_x $partner [slot_x $theirs]
     }
 }
@@ -641,14 +745,25 @@ dict for {key xs} $segments {
     }
     # close pads of one net are joined, so no notch is left between them
     if {$layer eq "metal2"} {
-        set bridge metal1; set half 32; set reach 92
+        foreach a [lrange $xs 0 end-1] b [lrange $xs 1 end] {
+            if {$b - $a < 92} { rect metal1 $a [expr {$ytrack - 32}] $b [expr {$ytrack + 32}] }
+        }
+        set pads $xs
+        if {[dict exists $trunk_x $net]} { set pads [lsort -integer -unique [concat $xs $tx]] }
+        foreach a [lrange $pads 0 end-1] b [lrange $pads 1 end] {
+            if {$b - $a < 110} { rect metal2 $a [expr {$ytrack - 32}] $b [expr {$ytrack + 32}] }
+        }
     } else {
-        set bridge metal2; set half 40; set reach 108
+        foreach a [lrange $xs 0 end-1] b [lrange $xs 1 end] {
+            if {$b - $a < 108} { rect metal2 $a [expr {$ytrack - 40}] $b [expr {$ytrack + 40}] }
+        }
     }
-    foreach a [lrange $xs 0 end-1] b [lrange $xs 1 end] {
-        if {$b - $a < $reach} { rect $bridge $a [expr {$ytrack - $half}] $b [expr {$ytrack + $half}] }
+    set half [expr {$layer eq "metal2" ? $track_half : 40}]
+    if {$x2 - $x1 < 160} {
+        set middle [expr {($x1 + $x2) / 2}]
+        set x1 [expr {$middle - 80}]
+        set x2 [expr {$middle + 80}]
     }
-    set half [expr {$layer eq "metal2" ? 32 : 40}]
     rect $layer $x1 [expr {$ytrack - $half}] $x2 [expr {$ytrack + $half}]
 }
 dict for {net ys} $trunk_span {
