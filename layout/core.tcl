@@ -13,12 +13,12 @@ snap internal
 
 # Every length below is in Magic's internal unit of 5 nm.
 set grid 5e-3
-set device_gap 120
+set device_gap 80
 set track_pitch 140
 set track_half 16
 set std_track_pitch 160
 set trunk_pitch 160
-set channel_margin 100
+set channel_margin 70
 set channel_min 400
 set trunk_clearance 300
 # MIM plates keep 1.34 um from unrelated metal3, so their vias sit 2 um out
@@ -408,7 +408,7 @@ proc compare_tracks {a b} {
 # first pass: items, sizes and the nets that leave each row upward and downward
 set layout_rows {}
 foreach row $rows {
-    lassign $row kind items
+    lassign $row kind items options
     set entries [resolve $kind $items]
     set widths {}
     set height 0
@@ -426,7 +426,8 @@ foreach row $rows {
             set height [expr {max($height, $y2 - $y1)}]
         }
     }
-    lappend layout_rows [dict create kind $kind entries $entries widths $widths height $height]
+    lappend layout_rows [dict create kind $kind entries $entries widths $widths height $height \
+        ring [expr {"ring" in $options}]]
 }
 
 # kit cell row: taps between every pair of cells keep neighbouring pins apart
@@ -585,6 +586,26 @@ foreach row $layout_rows {
     dict set row_kind $row_index $kind
     set y $next_bottom
     incr row_index
+}
+
+# one p+ guard ring, diffusion and local interconnect only, around the rows that ask for it;
+# it sits 0.5 um outside the devices, under the wiring of the channels
+set ring_box {}
+set index 0
+foreach row $layout_rows {
+    if {[dict get $row ring]} { lappend ring_box [dict get $row_box $index] }
+    incr index
+}
+if {[llength $ring_box]} {
+    lassign [union $ring_box] x1 y1 x2 y2
+    set x1 [expr {$x1 - 100}]; set y1 [expr {$y1 - 100}]
+    set x2 [expr {$x2 + 100}]; set y2 [expr {$y2 + 100}]
+    foreach {layer half} {psubdiff 41 psubdiffcont 17 locali 33} {
+        rect $layer [expr {$x1 - $half}] [expr {$y1 - $half}] [expr {$x2 + $half}] [expr {$y1 + $half}]
+        rect $layer [expr {$x1 - $half}] [expr {$y2 - $half}] [expr {$x2 + $half}] [expr {$y2 + $half}]
+        rect $layer [expr {$x1 - $half}] [expr {$y1 - $half}] [expr {$x1 + $half}] [expr {$y2 + $half}]
+        rect $layer [expr {$x2 - $half}] [expr {$y1 - $half}] [expr {$x2 + $half}] [expr {$y2 + $half}]
+    }
 }
 
 # stubs from every terminal to its track

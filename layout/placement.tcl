@@ -15,8 +15,8 @@ set rows {
            T xmctd xmate xmte xmatf xmtf xmcte xmatg xmtg xmath xmth D T}}
     {nmos {T D xmc1a xmc2a xmc2b xmc1b D T}}
     {nmos {T D xma1 xma2 D T}}
-    {nmos {T D xmi1a xmi2a D T}}
-    {nmos {T D xmi2b xmi1b D T}}
+    {nmos {T D xmi1a xmi2a D T} ring}
+    {nmos {T D xmi2b xmi1b D T} ring}
     {nmos {T xmsa1n xmda1n xmsb1n xmdb1n T xmdb2n xmsb2n xmda2n xmsa2n T}}
     {pmos {T xmsa1p xmda1p xmsb1p xmdb1p T xmdb2p xmsb2p xmda2p xmsa2p T}}
     {nmos {T xmh1n xmhd1n xmhen xmhd2n xmh2n T}}
