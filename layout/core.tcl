@@ -12,7 +12,6 @@ addpath $work
 snap internal
 
 # Every length below is in Magic's internal unit of 5 nm.
-set grid 5e-3
 set device_gap 80
 set track_pitch 140
 set track_half 16
@@ -20,7 +19,6 @@ set std_track_pitch 160
 set trunk_pitch 160
 set channel_margin 70
 set channel_min 400
-set trunk_clearance 300
 # MIM plates keep 1.34 um from unrelated metal3, so their vias sit 2 um out
 set cap_reach 400
 set cap_margin 500
@@ -412,7 +410,6 @@ foreach row $rows {
     set entries [resolve $kind $items]
     set widths {}
     set height 0
-    set bottom 0
     foreach entry $entries {
         lassign $entry type cell
         if {$type eq "kit"} {
@@ -459,7 +456,6 @@ foreach row $layout_rows {
         }
         set x [expr {-($width / 2 / 46) * 46}]
         set row_left $x
-        set count 0
         foreach entry $entries {
             lassign $entry type cell nets name
             lassign [kit_pins $cell] bbox pins
