@@ -27,6 +27,7 @@ MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky
 
 layout:
 	mkdir -p build
+	rm -f build/core.gds
 	$(MAGIC) layout/core.tcl > build/layout.log 2>&1 || (tail -20 build/layout.log; false)
 	test -s build/core.gds
 

@@ -65,14 +65,20 @@ proc pad {layer x y size} {
     rect $layer [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
 }
 
+# shapes of a saved cell in internal units; Magic writes a cell on the lambda grid without a
+# magscale line, in lambda
 proc read_mag {path} {
     set shapes {}
     set layer ""
+    set scale 2
     set handle [open $path]
     foreach line [split [read $handle] "\n"] {
+        if {[regexp {^magscale (\d+) (\d+)} $line -> numerator denominator]} {
+            set scale [expr {2 * $numerator / $denominator}]
+        }
         if {[regexp {^<< (\S+) >>} $line -> layer]} continue
         if {[string match "rect *" $line] && $layer ne "checkpaint"} {
-            dict lappend shapes $layer [lrange $line 1 4]
+            dict lappend shapes $layer [lmap value [lrange $line 1 4] {expr {$value * $scale}}]
         }
     }
     close $handle
@@ -106,8 +112,14 @@ proc device_cell {model params} {
             set values [list w $w l $l nf 1 m 1 guard 0 topc 0 botc 1]
         }
         sky130_fd_pr__res_high_po {
+            # A line longer than 40 um is folded into an even number of segments, so both
+            # ends come out at the bottom. Magic extracts the folded line (3.97 - 0.1375 nx) um
+            # short of its drawn length (fitted for 4 and 8 segments), which the segments make up.
             set generator sky130_fd_pr__res_high_po_[string map {. p} [format %.2f $w]]
-            set values [list w $w l $l m 1 nx 1 guard 0]
+            set segments [expr {$l > 40 ? 2 * int(ceil($l / 80.0)) : 1}]
+            set shortfall [expr {$segments > 1 ? 3.97 - 0.1375 * $segments : 0}]
+            set length [expr {round(($l + $shortfall) / $segments / 0.005) * 0.005}]
+            set values [list w $w l [format %.3f $length] m 1 nx $segments snake 1 guard 0]
         }
         sky130_fd_pr__cap_mim_m3_1 {
             set generator $model
@@ -126,9 +138,10 @@ proc device_cell {model params} {
     property gencell $generator
     property parameters $values
     save [file join $work $name]
+    set shapes [read_mag [file join $work $name.mag]]
+
     popstack
 
-    set shapes [read_mag [file join $work $name.mag]]
     set all {}
     dict for {layer boxes} $shapes { lappend all {*}$boxes }
     set info [dict create bbox [union $all] kind [lindex [split $model _] end]]
@@ -160,16 +173,38 @@ proc device_cell {model params} {
         dict set info terminals $terminals
         dict set info kind mos
     } elseif {[string match *res* $model]} {
+        # ends in the order of the netlist's nets: the lower end first, or the left one
+        lassign [dict get $info bbox] bx1 by1 bx2 by2
+        # The folded line comes without metal on its ends. They get the contacts of a straight
+        # line when placed (mcon inset into each poly contact, metal1 over it).
+        set ends {}
+        if {![dict exists $shapes viali]} {
+            foreach end [dict get $shapes xpolycontact] {
+                lassign $end x1 y1 x2 y2
+                lappend ends [list [expr {$x1 + 10}] [expr {$y1 + 5}] [expr {$x2 - 10}] [expr {$y2 - 5}]]
+            }
+            dict set shapes viali $ends
+            dict set shapes metal1 $ends
+        }
+        dict set info ends [dict get $shapes xpolycontact]
+        dict set info bare [expr {[llength $ends] > 0}]
         set contacts [lsort -integer -index 1 [dict get $shapes viali]]
+        if {[llength $contacts] != 2} { error "$name: unexpected terminals" }
+        if {[lindex $contacts 0 1] == [lindex $contacts 1 1]} {
+            set contacts [lsort -integer -index 0 $contacts]
+        }
         set terminals {}
-        foreach role {n p} contact [list [lindex $contacts 0] [lindex $contacts end]] {
+        foreach role {n p} contact $contacts {
             set metal [list $contact]
             foreach box [dict get $shapes metal1] {
                 if {[overlaps $box $contact]} { lappend metal $box }
             }
-            dict set terminals $role [union $metal]
+            set box [union $metal]
+            set side [expr {[lindex $box 1] + [lindex $box 3] > $by1 + $by2 ? "up" : "down"}]
+            dict set terminals $role [list {*}$box $side]
         }
         dict set info terminals $terminals
+        dict set info folded [expr {[lindex [dict get $terminals n] 4] eq [lindex [dict get $terminals p] 4]}]
         dict set info kind res
     } else {
         dict set info kind cap
@@ -275,7 +310,7 @@ proc resolve {kind items} {
         } else {
             set cell [device_cell $model [dict get $record params]]
             set nets [dict get $record nets]
-            if {[string match *res* $model]} {
+            if {[string match *res* $model] && ![dict get $::generated $cell folded]} {
                 # A resistor string runs up and down the row like a serpentine, so every
                 # inner node joins two neighbouring ends on the same side.
                 lassign $nets first second body
@@ -313,10 +348,12 @@ proc item_terminals {entry x y flip} {
             }
         }
         res {
-            foreach role {p n} net [lrange $nets 0 1] {
-                lassign [dict get $info terminals $role] x1 y1 x2 y2
+            # an unfolded line has its first net at the top
+            set roles [expr {[dict get $info folded] ? {n p} : {p n}}]
+            foreach role $roles net [lrange $nets 0 1] {
+                lassign [dict get $info terminals $role] x1 y1 x2 y2 side
                 set xc [expr {$x + ($x1 + $x2) / 2}]
-                if {$role eq "p"} {
+                if {$side eq "up"} {
                     lappend result [list $net $xc 46 [expr {$y + $y2}] up]
                 } else {
                     lappend result [list $net $xc 46 [expr {$y + $y1}] down]
@@ -361,7 +398,7 @@ proc cap_wiring {cell x y flip} {
 # the supplies next as a shield, and the clocks and logic farthest away.
 set matched {Y1 Y2 xcomp/G1 xcomp/G2 xcomp/L1 xcomp/L2 xloop/O1 xloop/O2 xloop/H1 xloop/H2 xloop/K1 xloop/K2}
 set clocks {PHOS PHOSB PHL PHLB ENA DEC xcomp/ISO xcomp/ISOB xcomp/EQ xcomp/EQB xcomp/PHLD
-    xcomp/PD0 xcomp/PD1 xcomp/PD2 xcomp/WE xcomp/SN xcomp/RN xcomp/DECB xloop/ENAB}
+    xcomp/PD0 xcomp/WE xcomp/SN xcomp/RN xcomp/DECB xloop/ENAB}
 proc net_class {net} {
     global matched clocks
     if {$net in $matched} { return 0 }
@@ -525,6 +562,16 @@ foreach row $layout_rows {
                 identify $name
             }
             if {[dict get $generated $cell kind] eq "cap"} { cap_wiring $cell $xo $yo $flip }
+            if {$kind_of eq "res" && [dict get $generated $cell bare]} {
+                foreach end [dict get $generated $cell ends] {
+                    lassign $end x1 y1 x2 y2
+                    rect locali [expr {$xo + $x1}] [expr {$yo + $y1}] [expr {$xo + $x2}] [expr {$yo + $y2}]
+                    rect viali [expr {$xo + $x1 + 16}] [expr {$yo + $y1 + 17}] \
+                        [expr {$xo + $x2 - 16}] [expr {$yo + $y2 - 17}]
+                    rect metal1 [expr {$xo + $x1 + 10}] [expr {$yo + $y1 + 5}] \
+                        [expr {$xo + $x2 - 10}] [expr {$yo + $y2 - 5}]
+                }
+            }
             lappend terminals {*}[item_terminals $entry $xo $yo $flip]
             incr x $w
             incr index
@@ -548,13 +595,10 @@ foreach row $layout_rows {
     if {$next ne ""} {
         foreach entry [dict get $next entries] {
             lassign $entry type cell nets
-            if {$type eq "device" || $type eq "dummy"} {
-                set info [dict get $generated $cell]
-                if {[dict get $info kind] eq "mos" && [lindex $nets 1] ni $down} { lappend down [lindex $nets 1] }
-                if {[dict get $info kind] eq "res" && [lindex $nets 1] ni $down} { lappend down [lindex $nets 1] }
-                if {[dict get $info kind] eq "cap"} {
-                    foreach net [lrange $nets 0 1] { if {$net ni $down} { lappend down $net } }
-                }
+            if {$type ni {device dummy}} continue
+            foreach terminal [item_terminals $entry 0 0 0] {
+                lassign $terminal net xc width yedge direction
+                if {$direction eq "down" && $net ni $down} { lappend down $net }
             }
         }
     }

@@ -3,7 +3,8 @@
 # its string with the first net at the top.
 
 set rows {
-    {std  {xpdly0 xpdly1 xpdly2 xpdly3 xisob xiso xeqb xeq xwand xqs xqr xbinv}}
+    {std  {xpdly0 xisob xiso xeqb xeq xwand xqs xqr xbinv}}
+    {res  {xpdlyr}}
     {nmos {T xmws3 xmws2 xmws1 xmlt T xmeqn xmwr1 xmwr2 xmwr3 T}}
     {pmos {T xmpsn xmds1 xmeqp T xmds2 xmprn T}}
     {nmos {T D xml1a xml2a xml2b xml1b D T}}
@@ -11,17 +12,18 @@ set rows {
     {pmos {T D xmd1a xmd2a xmd1b xmd2b xmd1c xmd2c xmd1d xmd2d xmd1e xmd2e xmd1f xmd2f T
            xmd2g xmd1g xmd2h xmd1h xmd2i xmd1i xmd2j xmd1j xmd2k xmd1k xmd2l xmd1l D T}}
     {pmos {T xmik1 D xmis1a xmis2a xmis2b xmis1b D xmik2 T}}
-    {nmos {T D xmta xmata xmcta xmtb xmatb xmctb xmtc xmatc xmtd xmatd xmctc T xmbd xmboff
-           T xmctd xmate xmte xmatf xmtf xmcte xmatg xmtg xmath xmth D T}}
+    {nmos {T D xmta xmcta xmtb xmata xmtc xmctb xmtd xmcs T xmbd xmcte xmboff
+           T D xmth xmctd xmtg xmatb xmtf xmctc xmte D T}}
     {nmos {T D xmc1a xmc2a xmc2b xmc1b D T}}
-    {nmos {T D xma1 xma2 D T}}
+    {nmos {T D xma1a xma2a xma2b xma1b D T}}
     {nmos {T D xmi1a xmi2a D T} ring}
     {nmos {T D xmi2b xmi1b D T} ring}
     {nmos {T xmsa1n xmda1n xmsb1n xmdb1n T xmdb2n xmsb2n xmda2n xmsa2n T}}
     {pmos {T xmsa1p xmda1p xmsb1p xmdb1p T xmdb2p xmsb2p xmda2p xmsa2p T}}
-    {nmos {T xmh1n xmhd1n xmhen xmhd2n xmh2n T}}
-    {pmos {T xmh1p xmhd1p xmhep xmhd2p xmh2p T}}
-    {res  {xrl10 xrl11 xrz1 xrz2 xrl21^ xrl20}}
+    {nmos {T xmh1n xmhd1n xmhc1 T xmhc2 xmhd2n xmh2n T}}
+    {pmos {T xmh1p xmhd1p xmhd2p xmh2p T}}
+    {pmos {T D xmp1a xmp2a T xmcsoff T xmp2b xmp1b D T}}
+    {res  {xrc1 xrz1 xrz2 xrc2}}
     {cap  {xch1 xch2}}
     {pmos {T xmbs T}}
     {res  {xrb0 xrb1 xrb2 xrb3 xrb4 xrb5 xrb6 xrb7}}
