@@ -729,14 +729,14 @@ proc near_matched {slot y1 y2} {
     return 0
 }
 set slot_matched {}
-set pairs_first {}
+set trunk_order {}
 foreach item [lsort -integer -decreasing -index 1 $order] {
-    if {[net_class [lindex $item 0]] == 0} { lappend pairs_first $item }
+    if {[net_class [lindex $item 0]] == 0} { lappend trunk_order $item }
 }
 foreach item [lsort -integer -decreasing -index 1 $order] {
-    if {[net_class [lindex $item 0]] != 0} { lappend pairs_first $item }
+    if {[net_class [lindex $item 0]] != 0} { lappend trunk_order $item }
 }
-foreach item $pairs_first {
+foreach item $trunk_order {
     set net [lindex $item 0]
     set keep_clear [expr {[net_class $net] != 0}]
     if {[dict exists $trunk_x $net]} continue

@@ -1,0 +1,68 @@
+# Core layout
+
+The core (comparator, offset-cancellation loop and bias) is one Magic cell, drawn by layout/core.tcl from the kit's device generators and written to build/core.gds by `make layout`. Every schematic instance is its own generated device (one call, nf=1, no m), so the extraction keeps one mismatch draw for each. The script reads cells/core.spice and the two files it includes, and takes each device's model, w and l (a resistor's l, a capacitor's w and l) from there by instance name. Only the order of the devices is hand-written, in layout/placement.tcl, so a change of size needs no edit of the layout. A device of the schematic that is not placed, or placed twice, stops the script, and so does any other error, which leaves no GDS behind.
+
+`make plots` draws doc/core.png from the GDS (layout/plot.py, KLayout).
+
+## Rows
+
+The devices sit in horizontal rows, centred on one vertical axis. The right half of every transistor row is the mirror image of the left (its devices are drawn flipped), and the two MIM capacitors face each other. Each row carries its own substrate or well taps (T in the placement), and every PMOS row sits in its own n-well. Dummies (D) copy their neighbour's size and have every terminal on their rail, so LVS drops them. Poly lines longer than 40 um are folded into an even number of segments, so both ends come out at the bottom of the row.
+
+| Row, from the bottom | Contents | Arrangement |
+|---|---|---|
+| kit cells | delay cell, nor2, nand2, nand3, and2, inverters | one row at the bottom edge, a tap cell between every two cells |
+| delay line | the 320 um poly line into the delay cell | 8 segments |
+| logic NMOS, logic PMOS | set and reset pull-downs, latch tail, equalizer, precharge, diode switches | set side left, reset side right |
+| latch NMOS | latch pair | A B B A, dummies at both ends |
+| cross-coupled PMOS, diode PMOS | latch-node loads, 8 and 12 fingers a side | A B A B on the left, mirrored on the right, dummies |
+| drain switches | drain switches and keepers | A B B A, keepers outside |
+| tails and bias | input, aux and correction tails, bias diode, common-mode sink | one interdigitated row, unit devices of 1/1 with the two 2/1 aux tails among them |
+| correction pair, aux pair | | A B B A each, dummies |
+| input pair | two rows | cross-quad (A B over B A), dummies, one p+ guard ring round both rows |
+| input switches | NMOS row, then PMOS row | positive gate left, negative gate right |
+| hold switches | NMOS row with the clear switches, then PMOS row | |
+| aux loads | PMOS current sources and the load switch | A B B A |
+| common-mode and zero resistors | 300 um lines (8 segments) and 8 um lines | |
+| hold capacitors | two cap_mim_m3_1, bottom plates on VSS | side by side, mirrored |
+| bias switch, bias string | PMOS, then eight 120 um lines (4 segments each) | |
+
+TAP and VREF enter at the input switches, on the side away from the kit cells. The input pair, the correction pair and the hold nodes lie between the tails row and the hold capacitors, away from the logic.
+
+## Wiring
+
+Each row has a channel above it. A transistor's source and drain leave upward on metal1 to a horizontal metal2 track of their net in the channel above, and its gate leaves downward to a track in the channel below (kit-cell pins leave on metal2 to metal3 tracks). A net with tracks in more than one channel gets a vertical metal4 trunk, placed on a 0.8 um grid near the middle of its own terminals, and the second net of a pair takes the slot mirrored about the axis. No trunk crosses the MIM row.
+
+The matched nets (G1/G2, Y1/Y2, L1/L2, O1/O2, H1/H2, K1/K2) take the tracks nearest the devices, with an empty track after each, and the two nets of a pair take turns at the first track from one channel to the next. The supplies come next, and the clocks and logic nets farthest from the devices. Other nets leave the trunk slots beside a matched trunk empty, so both trunks of a pair see the same neighbours.
+
+Every port is labelled on metal in the top cell, and so is every inner net that a bench probes. The inner labels are spelled the way the flattened extraction names the net (xcomp_L1, xloop_K1), because Magic drops a label with a slash.
+
+## Results
+
+The sign-off of the core alone is `signoff run signoff/core.toml -j 2`. It ends SIGNOFF PASS: no error in the kit's KLayout deck or in Magic's full rules, LVS matching 178 devices and 10 ports, the planted hold-plate fault caught by LVS, and the noise row on the extracted core.
+
+| Figure | Limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| Input-referred noise (.noise estimate), extracted core | at most 0.8 mV | 0.211 | 0.170 | 0.256 |
+
+The wiring capacitance of the matched nets below is the sum of the extracted capacitors on each net (to every other net), read from build/extracted/core.spice after `signoff extract signoff/core.toml core`. The schematic's estimates were 4 fF on Y, 3 fF on L, 4 fF on O and H and 3 fF on G.
+
+| Net | Side 1 (fF) | Side 2 (fF) |
+|---|---|---|
+| Y | 23.3 | 21.6 |
+| L | 44.8 | 45.6 |
+| O | 25.0 | 23.4 |
+| H | 26.2 | 25.9 |
+| K | 33.8 | 33.7 |
+| G | 14.8 | 14.9 |
+
+The offset loop does not settle within its phase on the extracted core at any corner. At this revision of the core it misses at tt and ss_cold on the schematic too, while at ff_hot the schematic settles with 3.1 ns to spare and the extracted core misses by 22 ns.
+
+| Figure (osloop bench) | Limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| settle_margin_ns, extracted core | at least 0 | -22.3 | -135.2 | -22.5 |
+| settle_margin_ns, schematic without wire estimates | at least 0 | -21.2 | -111.5 | 3.1 |
+| tracking_gain, extracted core | 3 to 6 | 4.57 | 4.84 | 3.95 |
+
+These come from `signoff sim signoff/sugar_lift.toml osloop --corner CORNER -j 1`, with the core's layout given in signoff/sugar_lift.toml, and with `--schematic` for the schematic row. The schematic figures at ss_cold and ff_hot were run with the phase generator of the same revision of the core, which moves the extracted margins by less than 0.3 ns.
+
+The latch and Y nodes carry about 40 fF and 18 fF a side more than the schematic's estimates. Each latch node has 49 terminals, 40 of them on load fingers of nf=1, so the wiring cannot come near the estimates, and the core's sizes and compensation must allow for the extracted figures above.
