@@ -473,6 +473,83 @@ proc kit_row_items {entries} {
     return $result
 }
 
+# origin and orientation of every item of a transistor, resistor or MIM row, from its left end
+# The right half is drawn as the mirror image of the left, and the first MIM faces its partner.
+proc row_origins {row} {
+    global generated device_gap cap_margin
+    set widths [dict get $row widths]
+    set width 0
+    foreach w $widths { incr width $w }
+    set x [expr {-$width / 2}]
+    set result {}
+    set index 0
+    foreach entry [dict get $row entries] w $widths {
+        lassign $entry type cell
+        lassign [dict get $generated $cell bbox] x1 y1 x2 y2
+        set kind_of [dict get $generated $cell kind]
+        set centre [expr {$x + $w / 2}]
+        set flip [expr {($kind_of eq "cap" && $index == 0) || ($kind_of eq "mos" && $centre > 0)}]
+        set margin [expr {$kind_of eq "cap" ? $cap_margin : 0}]
+        set xo [expr {($flip ? $x + $x2 : $x - $x1) + $device_gap / 2 + $margin}]
+        lappend result [list $entry $xo [expr {-$y1}] $flip]
+        incr x $w
+        incr index
+    }
+    return [list [expr {-$width / 2}] $x $result]
+}
+proc near {these those} {
+    foreach a $these {
+        foreach b $those {
+            if {abs($a - $b) < 92} { return 1 }
+        }
+    }
+    return 0
+}
+
+# tracks shared by a channel's two halves, lowest first, for nets offered in the given order
+proc share_tracks {order both below above} {
+    set shared {}
+    foreach net $order {
+        set highest 1
+        set lowest 1
+        foreach other $shared {
+            if {[near [dict get $below $net] [dict get $above $other]]} { set highest 0 }
+            if {[near [dict get $below $other] [dict get $above $net]]} { set lowest 0 }
+        }
+        if {$highest} {
+            lappend shared $net
+        } elseif {$lowest && [net_class $net] != 0} {
+            set shared [linsert $shared 0 $net]
+        }
+    }
+    # the two nets of a pair share their tracks together or not at all
+    foreach net $shared {
+        if {[net_class $net] == 0 && [partner_of $net] in $both && [partner_of $net] ni $shared} {
+            set shared [lsearch -all -inline -not -exact $shared $net]
+        }
+    }
+    return $shared
+}
+proc partner_of {net} { lindex $::matched [expr {[lsearch -exact $::matched $net] ^ 1}] }
+proc pair_complete {shared both} {
+    foreach net $both {
+        if {[net_class $net] == 0 && $net ni $shared} { return 0 }
+    }
+    return 1
+}
+# turn that puts the first net of the channel's first pair on top less often than so far
+set pair_lower {}
+proc pair_turn {both} {
+    foreach net $both {
+        if {[net_class $net] == 0 && [lsearch -exact $::matched $net] % 2 == 0} {
+            set below [expr {[dict exists $::pair_lower [list $net 1]] ? [dict get $::pair_lower [list $net 1]] : 0}]
+            set above [expr {[dict exists $::pair_lower [list $net 0]] ? [dict get $::pair_lower [list $net 0]] : 0}]
+            return [expr {$below > $above ? 1 : 0}]
+        }
+    }
+    return 0
+}
+
 # second pass: placement, row by row from the kit cell row upward
 set terminals_by_row {}
 set y 0
@@ -535,23 +612,12 @@ foreach row $layout_rows {
         set top [expr {$y + 592}]
         dict set row_box $row_index [list $row_left $y $x $top]
     } else {
-        set widths [dict get $row widths]
-        set width 0
-        foreach w $widths { incr width $w }
-        set x [expr {-$width / 2}]
-        set row_left $x
-        set index 0
-        foreach entry $entries w $widths {
+        lassign [row_origins $row] row_left x items
+        foreach item $items {
+            lassign $item entry xo yo flip
             lassign $entry type cell nets name
-            lassign [dict get $generated $cell bbox] x1 y1 x2 y2
-            # The right half is drawn as the mirror image of the left, and the first MIM
-            # faces its partner.
             set kind_of [dict get $generated $cell kind]
-            set centre [expr {$x + $w / 2}]
-            set flip [expr {($kind_of eq "cap" && $index == 0) || ($kind_of eq "mos" && $centre > 0)}]
-            set margin [expr {[dict get $generated $cell kind] eq "cap" ? $cap_margin : 0}]
-            set xo [expr {($flip ? $x + $x2 : $x - $x1) + $device_gap / 2 + $margin}]
-            set yo [expr {$y - $y1}]
+            set yo [expr {$y + $yo}]
             if {$flip} {
                 set instance [getcell $cell h child 0 0 parent $xo $yo]
             } else {
@@ -573,8 +639,6 @@ foreach row $layout_rows {
                 }
             }
             lappend terminals {*}[item_terminals $entry $xo $yo $flip]
-            incr x $w
-            incr index
         }
         set top [expr {$y + [dict get $row height]}]
         dict set row_box $row_index [list $row_left $y $x $top]
@@ -602,18 +666,60 @@ foreach row $layout_rows {
             }
         }
     }
+    # A net that leaves both this row upward and the next row downward can share one track in
+    # the middle of the channel, unless a stub to it would cross a stub of another shared net.
+    set shared {}
+    if {$kind ne "std" && $next ne ""} {
+        set below {}
+        foreach terminal $terminals {
+            lassign $terminal net xc width yedge direction
+            if {$direction eq "up"} { dict lappend below $net $xc }
+        }
+        set above {}
+        foreach item [lindex [row_origins $next] 2] {
+            lassign $item entry xo yo flip
+            if {[lindex $entry 0] ni {device dummy}} continue
+            foreach terminal [item_terminals $entry $xo 0 $flip] {
+                lassign $terminal net xc width yedge direction
+                if {$direction eq "down"} { dict lappend above $net $xc }
+            }
+        }
+        set both {}
+        foreach net $up { if {$net in $down} { lappend both $net } }
+        # Each pair takes the order it has used less so far (or the other one while the two
+        # stay within one of each other), so its nets share tracks equally often on top.
+        set shared {}
+        foreach turn [list [pair_turn $both] [expr {[pair_turn $both] + 1}]] {
+            set shared [share_tracks [track_order $both $turn] $both $below $above]
+            if {[pair_complete $shared $both]} break
+        }
+        foreach net $shared {
+            if {[net_class $net] == 0 && [lsearch -exact $::matched $net] % 2 == 0} {
+                set lower [expr {[lsearch -exact $shared $net] < [lsearch -exact $shared [partner_of $net]]}]
+                dict incr ::pair_lower [list $net $lower]
+            }
+        }
+    }
+    set up [lmap net $up {expr {$net in $shared ? [continue] : $net}}]
+    set down [lmap net $down {expr {$net in $shared ? [continue] : $net}}]
     set up [spaced [track_order $up $row_index]]
+    set middle [spaced $shared]
     set down [spaced [track_order $down [expr {$row_index + 1}]]]
     set pitch [expr {$kind eq "std" ? $std_track_pitch : $track_pitch}]
     # metal3 of the trunk vias keeps 1.34 um from the MIM plates above
     set upper_margin $channel_margin
     if {$next ne "" && [dict get $next kind] eq "cap"} { set upper_margin 340 }
-    set height [expr {$channel_margin + $upper_margin + [llength $up] * $pitch + [llength $down] * $track_pitch}]
+    set height [expr {$channel_margin + $upper_margin + ([llength $up] + [llength $middle]) * $pitch \
+        + [llength $down] * $track_pitch}]
     set height [expr {max($height, $channel_min)}]
     set tracks {}
     set i 0
     foreach net $up {
         if {$net ne "-"} { dict set tracks up $net [expr {$top + $channel_margin + $i * $pitch}] }
+        incr i
+    }
+    foreach net $middle {
+        if {$net ne "-"} { dict set tracks both $net [expr {$top + $channel_margin + $i * $pitch}] }
         incr i
     }
     set next_bottom [expr {$top + $height}]
@@ -660,6 +766,7 @@ dict for {row_index terminals} $terminals_by_row {
         } else {
             set channel [expr {$row_index - 1}]
         }
+        if {[dict exists $row_tracks $channel both $net]} { set direction both }
         set ytrack [dict get $row_tracks $channel $direction $net]
         set h [expr {$width / 2}]
         if {$std} {
