@@ -30,7 +30,7 @@ TAP and VREF enter at the input switches, on the side away from the kit cells. T
 
 ## Wiring
 
-Each row has a channel above it. A transistor's source and drain leave upward on metal1 to a horizontal metal2 track of their net in the channel above, and its gate leaves downward to a track in the channel below (kit-cell pins leave on metal2 to metal3 tracks). A net with tracks in more than one channel gets a vertical metal4 trunk, placed on a 0.8 um grid near the middle of its own terminals, and the second net of a pair takes the slot mirrored about the axis. No trunk crosses the MIM row.
+Each row has a channel above it. A transistor's source and drain leave upward on metal1 to a horizontal metal2 track of their net in the channel above, and its gate leaves downward to a track in the channel below (kit-cell pins leave on metal2 to metal3 tracks). A net that leaves both rows of a channel takes one track in the middle of it, unless a stub to that track would cross a stub of another such net. A net with tracks in more than one channel gets a vertical metal4 trunk, placed on a 0.8 um grid near the middle of its own terminals, and the second net of a pair takes the slot mirrored about the axis. No trunk crosses the MIM row.
 
 The matched nets (G1/G2, Y1/Y2, L1/L2, O1/O2, H1/H2, K1/K2) take the tracks nearest the devices, with an empty track after each, and the two nets of a pair take turns at the first track from one channel to the next. The supplies come next, and the clocks and logic nets farthest from the devices. Other nets leave the trunk slots beside a matched trunk empty, so both trunks of a pair see the same neighbours.
 
@@ -42,27 +42,27 @@ The sign-off of the core alone is `signoff run signoff/core.toml -j 2`. It ends 
 
 | Figure | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| Input-referred noise (.noise estimate), extracted core | at most 0.8 mV | 0.211 | 0.170 | 0.256 |
+| Input-referred noise (.noise estimate), extracted core | at most 0.8 mV | 0.212 | 0.171 | 0.257 |
 
 The wiring capacitance of the matched nets below is the sum of the extracted capacitors on each net (to every other net), read from build/extracted/core.spice after `signoff extract signoff/core.toml core`. The schematic's estimates were 4 fF on Y, 3 fF on L, 4 fF on O and H and 3 fF on G.
 
 | Net | Side 1 (fF) | Side 2 (fF) |
 |---|---|---|
-| Y | 23.3 | 21.6 |
-| L | 44.8 | 45.6 |
-| O | 25.0 | 23.4 |
-| H | 26.2 | 25.9 |
-| K | 33.8 | 33.7 |
-| G | 14.8 | 14.9 |
+| Y | 21.4 | 19.8 |
+| L | 46.1 | 46.4 |
+| O | 23.3 | 22.4 |
+| H | 23.7 | 23.7 |
+| K | 32.1 | 32.1 |
+| G | 14.6 | 14.7 |
 
 The offset loop does not settle within its phase on the extracted core at any corner. At this revision of the core it misses at tt and ss_cold on the schematic too, while at ff_hot the schematic settles with 3.1 ns to spare and the extracted core misses by 22 ns.
 
 | Figure (osloop bench) | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| settle_margin_ns, extracted core | at least 0 | -22.3 | -135.2 | -22.5 |
+| settle_margin_ns, extracted core | at least 0 | -22.4 | -135.2 | -22.4 |
 | settle_margin_ns, schematic without wire estimates | at least 0 | -21.2 | -111.5 | 3.1 |
 | tracking_gain, extracted core | 3 to 6 | 4.57 | 4.84 | 3.95 |
 
 These come from `signoff sim signoff/sugar_lift.toml osloop --corner CORNER -j 1`, with the core's layout given in signoff/sugar_lift.toml, and with `--schematic` for the schematic row. The schematic figures at ss_cold and ff_hot were run with the phase generator of the same revision of the core, which moves the extracted margins by less than 0.3 ns.
 
-The latch and Y nodes carry about 40 fF and 18 fF a side more than the schematic's estimates. Each latch node has 49 terminals, 40 of them on load fingers of nf=1, so the wiring cannot come near the estimates, and the core's sizes and compensation must allow for the extracted figures above.
+The latch and Y nodes carry about 43 fF and 17 fF a side more than the schematic's estimates. Each latch node has 49 terminals, 40 of them on load fingers of nf=1, so the wiring cannot come near the estimates, and the core's sizes and compensation must allow for the extracted figures above.
