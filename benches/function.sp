@@ -4,9 +4,11 @@ sugar-lift from enable at code 8 and 25 uA
 .include benches/stimulus.spice
 
 .ic v(vout)=0
-.tran 1n 7.1u
+.param tmax=5n
+.tran 1n 7.1u 0 {tmax}
 .control
 run
+rusage time totiter traniter tranpoints accept rejected
 set wr_singlescale
 set wr_vecnames
 wrdata record.txt v(vout) v(vdd) v(clk) v(en) v(xdut.dec) v(xdut.pha) i(vdd) i(vload)

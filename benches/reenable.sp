@@ -1,19 +1,25 @@
 sugar-lift re-enabled with the output still charged
 .include cells/sugar_lift.spice
 .include trim/typical_trim.spice
-.param iload=5u enable_at=1.1u
+.param enable_at=1.1u
 .include benches/stimulus.spice
 .save v(xdut.tap) v(xdut.xdivider.t15)
 
-* EN is low for the first 1.1 us with VOUT at 2.80 V, then rises again.
-.ic v(vout)=2.80
-.tran 1n 4u
+* EN is low for the first 1.1 us, with VOUT at 2.80 V and the pump nodes where a running pump
+* left them, then rises again at the load that the row sets. At 50 uA VOUT has drooped about
+* 115 mV by the end of the enable wait, so a start-up burst runs, and the peak after it is
+* the figure.
+.param vstart=2.80
+.include benches/running.spice
+.param tmax=5n
+.tran 1n 3u 0 {tmax}
 
 .control
 run
+rusage time totiter traniter tranpoints accept rejected
 
 * overshoot above the target after EN rises
-meas tran peak max v(vout) from=1.1u to=4u
+meas tran peak max v(vout) from=1.1u to=3u
 let overshoot_mv = 1000*(peak - 2.80)
 
 * Every 1.8 V device of the divider has its terminals on VSS, VDD, the code

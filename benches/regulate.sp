@@ -1,28 +1,36 @@
-sugar-lift regulating from a preset output
+sugar-lift regulating from the pump's running state
 .include cells/sugar_lift.spice
 .include trim/typical_trim.spice
 .param enable_at=100n
 .include benches/stimulus.spice
 
+* start state
+* The first valid decision comes 470 ns after EN. By then VOUT has drooped at the load plus
+* the divider's 2 uA, and it must still sit above the trip point, or a start-up burst runs.
+* At tt the trip point wanders from 2.7985 to 2.8002 V with the comparator's history, and each
+* code above 8 lowers it by 18 mV. The droop is taken on the low-capacitance output (640 pF),
+* so other corners only start higher.
+.param decision_at={enable_at + 470n}
+.param vdecision={2.803 - 18m*(trim_code - 8)}
+.param vstart={vdecision + (iload + 2u)*decision_at/640p}
+.include benches/running.spice
+
 * run length
-* The preset output sits 10 mV above the target, so the first decision after
-* the enable wait reads high and no start-up burst runs. The post script needs
-* two whole pump intervals after the one that follows the first toggle, and
-* that first toggle steps VOUT by about 22 mV at every corner, against 6 to
-* 13 mV for the toggles after it. So the run allows
-* the droop of 15 mV to the first toggle and of 25 mV after it, at the load plus
-* the divider's 2 uA, and two and a half intervals of Cfly (2 VDD - VOUT).
-.param droop={707p*15m/(iload + 2u)}
-.param first={707p*25m/(iload + 2u)}
-.param interval={12p*max(2*vdd - 2.9, 0.3)/(iload + 2u)}
-.param stop={1u + droop + first + 2.5*interval}
+* The window opens at the toggle after the first one and holds eight pump intervals at full
+* load, two below it. An interval is the droop after one toggle of 12 pF with cap high, with
+* a little added for the decision grid. The run first waits for VOUT to fall 8 mV to the trip
+* point.
+.param intervals={iload >= 40u ? 8 : 2}
+.param interval={13.2p*(2*vdd - 2.80)/(iload + 2u) + 10n}
+.param approach={712p*8m/(iload + 2u)}
+.param stop={decision_at + approach + (intervals + 1)*interval}
 
-* regulated state
-.ic v(vout)=2.81
-
-.tran 1n {stop}
+* The maximum step is given apart from the print step, which would otherwise cap it at 1 ns.
+.param tmax=5n
+.tran 1n {stop} 0 {tmax}
 .control
 run
+rusage time totiter traniter tranpoints accept rejected
 set wr_singlescale
 set wr_vecnames
 wrdata record.txt v(vout) v(vdd) v(clk) v(en) v(xdut.dec) v(xdut.pha) i(vdd) i(vload)

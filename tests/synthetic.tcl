@@ -4,10 +4,14 @@
 # pattern lists each period's decision (1 pumps). DEC is set 20 ns before the
 # falling edge. Each pumping decision gives `per_pump` PHA edges, 2 ns after the
 # falling edge and, for the second, 27 ns after it. VOUT steps up by `step` at
-# each toggle and falls by `droop` volts per second; EN rises at `enable` s.
+# each toggle (by `first_step` at the first one) and falls by `droop` volts per
+# second; EN rises at `enable` s.
 proc synthetic {pattern args} {
-    array set option {start 2.795 step 0.010 droop 1e5 per_pump 1 enable 20e-9 idd 60e-6 load 50e-6 supply 1.8 dt 0.25e-9}
+    array set option {start 2.795 step 0.010 first_step {} droop 1e5 per_pump 1 enable 20e-9 idd 60e-6 load 50e-6 supply 1.8 dt 0.25e-9}
     array set option $args
+    if {$option(first_step) eq ""} {
+        set option(first_step) $option(step)
+    }
     set period 50e-9
     set edge 1e-9
     set count [llength $pattern]
@@ -62,7 +66,9 @@ proc synthetic {pattern args} {
         set level [expr {$edges % 2}]
         set pha [expr {$high * ($level ? 1.0 - $fraction : $fraction)}]
 
-        set vout [expr {$option(start) + $option(step) * ($edges + $fraction) - $option(droop) * $t}]
+        set moved [expr {$edges + $fraction}]
+        set vout [expr {$option(start) + $option(step) * $moved - $option(droop) * $t
+            + ($option(first_step) - $option(step)) * min($moved, 1.0)}]
         set enable [expr {$t < $option(enable) ? 0.0 : $high}]
 
         foreach name {time v(vout) v(vdd) v(clk) v(en) v(xdut.dec) v(xdut.pha) i(vdd) i(vload)} \

@@ -35,6 +35,21 @@ set figures [window::figures $table [window::regulated $table [lindex [window::t
 check "two toggles a pump" {dict get $figures toggles_per_pump} 2.0 1e-9
 check "double firing doubles the duty" {dict get $figures pump_duty_pct} 100.0 1e-9
 
+# a first toggle twice the size of the others
+# Lowering the start by the extra step gives the same output from the first toggle on, so
+# every figure must agree. With the same start the output stays 12 mV higher after it, and
+# only the mean may follow.
+set usual [figures regulate [synthetic $alternate]]
+set large [figures regulate [synthetic $alternate start 2.783 first_step 0.022]]
+foreach name {vout_mean ripple_mv pump_duty_pct toggles_per_pump idd_ua window_us} {
+    check "large first toggle, lowered start, same $name" {dict get $large $name} [dict get $usual $name] 1e-9
+}
+set high [figures regulate [synthetic $alternate first_step 0.022]]
+foreach name {ripple_mv pump_duty_pct toggles_per_pump idd_ua} {
+    check "large first toggle, same $name" {dict get $high $name} [dict get $usual $name] 1e-9
+}
+check "large first toggle lifts the mean by the extra step" {expr {[dict get $high vout_mean] - [dict get $usual vout_mean]}} 0.012 1e-9
+
 # records that cannot give a regulated window
 set short [synthetic {0 1 0 1 0 0 0 0}]
 check_error "fewer than two intervals" {window::regulated $short 0} "*fewer than two*"
