@@ -18,11 +18,12 @@ sugar-lift regulating from the pump's running state
 * run length
 * The window opens at the toggle after the first one and holds eight pump intervals at full
 * load, two below it. An interval is the droop after one toggle of 12 pF with cap high, with
-* a little added for the decision grid. The run first waits for VOUT to fall 8 mV to the trip
-* point.
+* a little added for the decision grid. Before the first toggle the output must fall to a trip
+* point up to 8 mV below vdecision, and with cap high (790 pF) it starts that fall higher and
+* falls slower.
 .param intervals={iload >= 40u ? 8 : 2}
 .param interval={13.2p*(2*vdd - 2.80)/(iload + 2u) + 10n}
-.param approach={712p*8m/(iload + 2u)}
+.param approach={790p*(vstart - vdecision + 8m)/(iload + 2u) - decision_at}
 .param stop={decision_at + approach + (intervals + 1)*interval}
 
 * The maximum step is given apart from the print step, which would otherwise cap it at 1 ns.
