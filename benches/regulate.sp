@@ -26,10 +26,27 @@ sugar-lift regulating from the pump's running state
 .param approach={790p*(vstart - vdecision + 8m)/(iload + 2u) - decision_at}
 .param stop={decision_at + approach + (intervals + 1)*interval}
 
+* toggle counter
+* The run stops soon after the last toggle that the window can need, and stop is only the
+* fallback. A smooth logic copy of PHA and a 10 ns lag of it differ only after an edge, and
+* their difference integrated over 10 ns adds one volt to v(count) for each PHA edge, without
+* loading PHA. A capacitor's own current would ring under the trapezoidal rule and count
+* falsely. At full load the window may open one toggle later, when the decision after the
+* first toggle still pumps.
+bphase phase_level 0 v=0.5*(1 + tanh(20*(v(xdut.pha) - {vdd/2})))
+rlag phase_level phase_lag 10k
+clag phase_lag 0 1p
+bcount 0 count i=1e8*abs(v(phase_level) - v(phase_lag))
+ccount count 0 1
+rcount count 0 1T
+.save v(count)
+.csparam count_stop={intervals + (iload >= 40u ? 3 : 2) - 0.1}
+
 * The maximum step is given apart from the print step, which would otherwise cap it at 1 ns.
 .param tmax=5n
 .tran 1n {stop} 0 {tmax}
 .control
+stop when v(count) > $&count_stop
 run
 rusage time totiter traniter tranpoints accept rejected
 set wr_singlescale
