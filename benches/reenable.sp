@@ -12,14 +12,14 @@ sugar-lift re-enabled with the output still charged
 .param vstart=2.80
 .include benches/running.spice
 .param tmax=5n
-.tran 1n 3u 0 {tmax}
+.tran 1n 4u 0 {tmax}
 
 .control
 run
 rusage time totiter traniter tranpoints accept rejected
 
 * overshoot above the target after EN rises
-meas tran peak max v(vout) from=1.1u to=3u
+meas tran peak max v(vout) from=1.1u to=4u
 let overshoot_mv = 1000*(peak - 2.80)
 
 * Every 1.8 V device of the divider has its terminals on VSS, VDD, the code
@@ -30,5 +30,10 @@ meas tran tap_peak max v(xdut.xdivider.t15) from=0 to=1.1u
 meas tran selected_peak max v(xdut.tap) from=0 to=1.1u
 let divider_stress_v = max(supply_peak, max(tap_peak, selected_peak))
 print overshoot_mv divider_stress_v
+
+* record of the burst
+set wr_singlescale
+set wr_vecnames
+wrdata record.txt v(vout) v(vdd) v(clk) v(en) v(xdut.dec) v(xdut.pha) i(vdd) i(vload)
 .endc
 .end

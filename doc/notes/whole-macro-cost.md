@@ -1,0 +1,37 @@
+# Whole-macro run cost
+
+A whole-macro run costs about 3 CPU seconds for every simulated 50 ns clock period on this host, and almost all of it is set by the phase generator. We measured where the time goes with ngspice's own counts (`rusage time totiter traniter tranpoints accept rejected` after the transient), in scratch copies of the regulate deck cut to 1.5 us at tt and 50 uA, with the same clock and step settings throughout.
+
+| Run, 1.5 us at tt | Iterations | Accepted points | Rejected points | Analysis CPU |
+|---|---|---|---|---|
+| whole macro | 29 402 | 3 723 | 1 115 | 81.7 s |
+| phase generator alone, same clock, DEC from a kit gate | 27 666 | 3 926 | 1 178 | 44.5 s |
+| doubler alone, one toggle every fourth period from kit gates | 1 833 | 542 | 30 | 0.14 s |
+
+The phase generator alone needs 94% of the macro's Newton iterations, so its edges set the time step. Each iteration of the whole macro then costs about 2.8 ms against 1.6 ms for the phase generator alone, because every device is evaluated at every iteration (device evaluation is three quarters of the analysis time). A period holds two bursts of activity, after each CLK edge, where the eleven tracking delay cells, the latch phase and the offset phase switch in turn. Of the 143 time points of a period in the first deck, 113 fell in those two 10 ns stretches and 32 were steps of exactly 1 ns, capped by the print step, in the quiet stretches. The per-period cost can therefore fall substantially only with fewer cells switching in the phase generator, and the tracking delay that replaces seven or more delay cells with one stage is the largest single saving in sight.
+
+## What the benches changed
+
+The tolerances stay at ngspice's defaults (doc/notes/whole-macro-timestep.md shows that a looser trtol changes the decisions). The benches cut the cost in three ways.
+
+- The maximum step is given apart from the print step (`.tran 1n STOP 0 5n`). With a 1 ns print step and no maximum, ngspice caps every step at 1 ns. This removes about 16% of the accepted points and 6% of the iterations, and moves no figure.
+- Regulate and reenable start from the pump's running state, and the regulate preset allows for the enable wait's droop (regulate-first-toggle.md, regulate-preset-droop.md). The old no-load deck ran 25.6 us to allow for a 22 mV first toggle and a 10 mV preset. The new one needs the enable wait, a droop of a few millivolts to the trip point and three pump intervals.
+- The regulate run stops about 25 ns after the last toggle that its window can need, counted by a bench-side counter on PHA (`stop when` in the control block). The run-length formula is kept only as the upper limit, so it can stay conservative without costing time.
+
+| Same deck, tmax 1 ns against 5 ns | Iterations | Accepted | vout_mean | ripple_mv | pump_duty_pct | idd_ua | toggles_per_pump |
+|---|---|---|---|---|---|---|---|
+| tt, 50 uA, 2.96 us, 1 ns | 61 513 | 8 689 | 2.80173 | 16.505 | 27.5 | 158.71 | 1 |
+| tt, 50 uA, 2.96 us, 5 ns | 58 212 | 7 318 | 2.80173 | 16.529 | 27.5 | 158.67 | 1 |
+| tt, 5 uA, 5.94 us, 1 ns | 121 177 | 17 238 | 2.80534 | 12.957 | 3.774 | 61.23 | 1 |
+| tt, 5 uA, 5.94 us, 5 ns | 113 691 | 14 416 | 2.80533 | 12.969 | 3.774 | 61.19 | 1 |
+
+The CPU seconds of single runs vary by 10 to 20% with the load that other jobs put on the host, so the iteration counts are the figure to compare.
+
+## What was tried and dropped
+
+- Gear integration (`method=gear`) took 44 915 iterations and 6 403 accepted points for the same 1.5 us, half as many again as the trapezoidal rule.
+- A clock without breakpoints (a tanh of a sine into the same kit inverter) took a third of the iterations, but the time step then jumped over clock edges. The pump's first toggle came 650 ns late and VOUT drooped to 2.75 V, so the run was wrong.
+
+## Commands
+
+The 1.5 us runs are `signoff sim signoff/sugar_lift.toml regulate --corner tt --at iload=50u --at stop=1.5u` on the deck and on scratch copies of it, and `signoff sim blocks.toml pg db --corner tt` on a scratch configuration that holds the phase generator and the doubler alone. The tmax pairs are `signoff sim signoff/sugar_lift.toml regulate --corner tt --at iload=50u --at tmax=1n,5n` and the same at 5 uA.
