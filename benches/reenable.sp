@@ -19,8 +19,11 @@ run
 rusage time totiter traniter tranpoints accept rejected
 
 * overshoot above the target after EN rises
+* At ss_cold and 50 uA the output regulates just under 2.80 V within the run, and a peak below
+* the target is no overshoot at all, so the figure stops at zero. peak_v keeps the level.
 meas tran peak max v(vout) from=1.1u to=4u
-let overshoot_mv = 1000*(peak - 2.80)
+let overshoot_mv = max(0, 1000*(peak - 2.80))
+let peak_v = peak
 
 * Every 1.8 V device of the divider has its terminals on VSS, VDD, the code
 * lines, the taps or the tree, which lie between VSS and the higher of VDD
@@ -29,7 +32,7 @@ meas tran supply_peak max v(vdd) from=0 to=1.1u
 meas tran tap_peak max v(xdut.xdivider.t15) from=0 to=1.1u
 meas tran selected_peak max v(xdut.tap) from=0 to=1.1u
 let divider_stress_v = max(supply_peak, max(tap_peak, selected_peak))
-print overshoot_mv divider_stress_v
+print overshoot_mv peak_v divider_stress_v
 
 * record of the burst
 set wr_singlescale
