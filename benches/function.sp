@@ -3,9 +3,11 @@ sugar-lift from enable at code 8 and 25 uA
 .param trim_code=8 iload=25u enable_at=100n
 .include benches/stimulus.spice
 
+* The post script needs two pump intervals after the start-up limit, 5 us after EN, and at
+* 25 uA an interval is about 0.35 us at tt.
 .ic v(vout)=0
 .param tmax=5n
-.tran 1n 7.1u 0 {tmax}
+.tran 1n 6.6u 0 {tmax}
 .control
 run
 rusage time totiter traniter tranpoints accept rejected

@@ -27,6 +27,25 @@ The tolerances stay at ngspice's defaults (doc/notes/whole-macro-timestep.md sho
 
 The CPU seconds of single runs vary by 10 to 20% with the load that other jobs put on the host, so the iteration counts are the figure to compare.
 
+The counter itself is nearly free: the same 1.5 us at tt and 50 uA took 29 475 iterations with it against 29 402 without. The phase generator of the core's branch (commit 7936b0c, with a poly-line tracking delay in place of seven delay cells) took 105 time points a period in the enable wait against 123, about 15% fewer. Its whole-macro run is not comparable beyond that, because on that commit every decision read low and the pump ran away.
+
+## Cost of each run
+
+Every whole-macro run of the sign-off, on the benches as committed, from `signoff sim signoff/sugar_lift.toml regulate --corner tt --at iload=0`, `signoff sim signoff/sugar_lift.toml regulate --corner ss_cold,ff_hot,tt --at iload=5u,50u`, `signoff sim signoff/sugar_lift.toml reenable --corner tt,ss_cold --at iload=5u,50u` (and the same with `--corner ff_hot`), `signoff sim signoff/sugar_lift.toml startup` and `signoff sim signoff/sugar_lift.toml function trim`. CPU is ngspice's analysis time, read from each run's log, with the host's load average between 8 and 9 on 8 logical CPUs from other jobs. At that load an iteration cost 2.5 to 5 ms, against about 3 ms on a quieter host, so the iteration counts are the steadier guide.
+
+| Run | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| regulate, no load | 15.7 us, 300 426 it., 19.6 min | | |
+| regulate, 5 uA | 4.96 us, 94 794 it., 6.9 min | 3.91 us, 78 753 it., 4.1 min | 6.26 us, 103 229 it., 8.5 min |
+| regulate, 50 uA | 2.51 us, 49 282 it., 3.1 min | 1.92 us, 40 732 it., 2.4 min | 3.01 us, 50 968 it., 3.9 min |
+| startup, 50 uA | 6.1 us, 124 037 it., 9.2 min | 6.1 us, 129 520 it., 9.4 min | 6.1 us, 106 565 it., 8.1 min |
+| function, 25 uA | 6.6 us, 132 911 it., 9.3 min | | |
+| trim (one run at code 8) | 1.81 us, 34 868 it., 2.9 min | | |
+| reenable, 5 uA | 4 us, 76 251 it., 3.2 min | 4 us, 80 409 it., 6.6 min | 4 us, 67 125 it., 4.0 min |
+| reenable, 50 uA | 4 us, 78 109 it., 4.5 min | 4 us, 84 472 it., 6.1 min | 4 us, 68 172 it., 4.4 min |
+
+The first decks took 165 s (40 587 iterations over 1.95 us) at tt and 50 uA and 577 s (163 962 iterations over 8.04 us) at tt and 5 uA, in `signoff sim signoff/sugar_lift.toml regulate --corner tt --at iload=50u,5u`, and 24.5 CPU minutes at no load. The no-load run now needs 15.7 us instead of 25.6 us, which is still about 314 periods, because after the first toggle the run needs the interval that follows it and two more for the window, each about 4.5 us. At roughly 950 iterations a period it stays over 10 CPU minutes on any host we have seen, and only a cheaper phase generator can bring it under. The function bench runs from 0 V and took 10.8 minutes (142 560 iterations) over its first 7.1 us. It now stops at 6.6 us, which still leaves three pump intervals after the start-up limit, and its mean moved from 2.80252 to 2.80217 V with the shorter window (`signoff sim signoff/sugar_lift.toml function`).
+
 ## What was tried and dropped
 
 - Gear integration (`method=gear`) took 44 915 iterations and 6 403 accepted points for the same 1.5 us, half as many again as the trapezoidal rule.
