@@ -8,14 +8,14 @@ A whole-macro run costs about 3 CPU seconds for every simulated 50 ns clock peri
 | phase generator alone, same clock, DEC from a kit gate | 27 666 | 3 926 | 1 178 | 44.5 s |
 | doubler alone, one toggle every fourth period from kit gates | 1 833 | 542 | 30 | 0.14 s |
 
-The phase generator alone needs 94% of the macro's Newton iterations, so its edges set the time step. Each iteration of the whole macro then costs about 2.8 ms against 1.6 ms for the phase generator alone, because every device is evaluated at every iteration (device evaluation is three quarters of the analysis time). A period holds two bursts of activity, after each CLK edge, where the eleven tracking delay cells, the latch phase and the offset phase switch in turn. Of the 143 time points of a period in the first deck, 113 fell in those two 10 ns stretches and 32 were steps of exactly 1 ns, capped by the print step, in the quiet stretches. The per-period cost can therefore fall substantially only with fewer cells switching in the phase generator, and the tracking delay that replaces seven or more delay cells with one stage is the largest single saving in sight.
+The phase generator alone needs 94% of the macro's Newton iterations, so its edges set the time step. Each iteration of the whole macro then costs about 2.8 ms against 1.6 ms for the phase generator alone, because every device is evaluated at every iteration (device evaluation is three quarters of the analysis time). A period holds two bursts of activity, after each CLK edge, where the eleven tracking delay cells, the latch phase and the offset phase switch in turn. Of the 143 time points of a period in the first deck, 113 fell in those two 10 ns stretches and 32 were steps of exactly 1 ns, capped by the print step, in the quiet stretches. The per-period cost can therefore fall substantially only with fewer cells switching in the phase generator.
 
 ## What the benches changed
 
-The tolerances stay at ngspice's defaults (doc/notes/whole-macro-timestep.md shows that a looser trtol changes the decisions). The benches cut the cost in three ways.
+The tolerances stay at ngspice's defaults (the note Whole macro: loose truncation error changed the decisions shows why). The benches cut the cost in three ways.
 
 - The maximum step is given apart from the print step (`.tran 1n STOP 0 5n`). With a 1 ns print step and no maximum, ngspice caps every step at 1 ns. This removes about 16% of the accepted points and 6% of the iterations, and moves no figure.
-- Regulate and reenable start from the pump's running state, and the regulate preset allows for the enable wait's droop (regulate-first-toggle.md, regulate-preset-droop.md). The old no-load deck ran 25.6 us to allow for a 22 mV first toggle and a 10 mV preset. The new one needs the enable wait, a droop of a few millivolts to the trip point and three pump intervals.
+- Regulate and reenable start from the pump's running state, and the regulate preset allows for the enable wait's droop (see the notes Regulate window: the first toggle after enable, and Regulate bench: the preset drooped into a start-up burst at full load). The old no-load deck ran 25.6 us to allow for a 22 mV first toggle and a 10 mV preset. The new one needs the enable wait, a droop of a few millivolts to the trip point and three pump intervals.
 - The regulate run stops about 25 ns after the last toggle that its window can need, counted by a bench-side counter on PHA (`stop when` in the control block). The run-length formula is kept only as the upper limit, so it can stay conservative without costing time.
 
 | Same deck, tmax 1 ns against 5 ns | Iterations | Accepted | vout_mean | ripple_mv | pump_duty_pct | idd_ua | toggles_per_pump |
