@@ -14,7 +14,7 @@ The phase generator alone needs 94% of the macro's Newton iterations, so its edg
 
 The tolerances stay at ngspice's defaults (the note Whole macro: loose truncation error changed the decisions shows why). The benches cut the cost in three ways.
 
-- The maximum step is given apart from the print step (`.tran 1n STOP 0 5n`). With a 1 ns print step and no maximum, ngspice caps every step at 1 ns. This removes about 16% of the accepted points and 6% of the iterations, and moves no figure.
+- The maximum step is given apart from the print step (`.tran 1n STOP 0 5n`). With a 1 ns print step and no maximum, ngspice caps every step at 1 ns. This removes about 16% of the accepted points and 6% of the iterations. It moves no regulate figure, and the start-up time by one period.
 - Regulate and reenable start from the pump's running state, and the regulate preset allows for the enable wait's droop (see the notes Regulate window: the first toggle after enable, and Regulate bench: the preset drooped into a start-up burst at full load). The old no-load deck ran 25.6 us to allow for a 22 mV first toggle and a 10 mV preset. The new one needs the enable wait, a droop of a few millivolts to the trip point and three pump intervals.
 - The regulate run stops about 25 ns after the last toggle that its window can need, counted by a bench-side counter on PHA (`stop when` in the control block). The run-length formula is kept only as the upper limit, so it can stay conservative without costing time.
 
@@ -25,7 +25,7 @@ The tolerances stay at ngspice's defaults (the note Whole macro: loose truncatio
 | tt, 5 uA, 5.94 us, 1 ns | 121 177 | 17 238 | 2.80534 | 12.957 | 3.774 | 61.23 | 1 |
 | tt, 5 uA, 5.94 us, 5 ns | 113 691 | 14 416 | 2.80533 | 12.969 | 3.774 | 61.19 | 1 |
 
-The CPU seconds of single runs vary by 10 to 20% with the load that other jobs put on the host, so the iteration counts are the figure to compare.
+The start-up bench at ss_cold and 50 uA gave startup_us 4.239 with a 1 ns step and 4.192 with 5 ns, and a final mean of 2.7755 against 2.7761 V (`signoff sim signoff/sugar_lift.toml startup --corner ss_cold --at tmax=1n`). The start-up time moves in whole periods, because VOUT enters the band on a toggle, and here it moved by one. The CPU seconds of single runs vary by 10 to 20% with the load that other jobs put on the host, so the iteration counts are the figure to compare.
 
 The counter itself is nearly free: the same 1.5 us at tt and 50 uA took 29 475 iterations with it against 29 402 without. The phase generator of the core's branch (commit 7936b0c, with a poly-line tracking delay in place of seven delay cells) took 105 time points a period in the enable wait against 123, about 15% fewer. Its whole-macro run is not comparable beyond that, because on that commit every decision read low and the pump ran away.
 
