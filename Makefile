@@ -2,7 +2,7 @@
 
 CONFIG := signoff/sugar_lift.toml
 
-.PHONY: all test regulate trim signoff layout plots
+.PHONY: all test regulate regulate-all crossings trim signoff layout plots
 
 all: test
 
@@ -10,16 +10,26 @@ all: test
 test:
 	tclsh tests/run.tcl
 
-# the whole macro regulating at typical, with its figures
-regulate:
-	signoff sim $(CONFIG) regulate --corner tt
+# the whole macro regulating at typical and full load, a few CPU minutes
+regulate: layout
+	signoff sim $(CONFIG) regulate --corner tt --at iload=50u
+
+# every operating point of the regulate bench that the sign-off runs, about an hour of CPU
+regulate-all: layout
+	signoff sim $(CONFIG) regulate
+
+# each block's shortest bench at the crossings of the specification's ranges, outside CI
+crossings: layout
+	signoff sim benches/crossings.toml pump divider phases osloop kickback \
+		--corner ss_cold_low,ff_hot_low_supply,ff_cold_high,ss_hot_low
 
 # the production trim at typical, writing trim/typical_trim.spice
 trim:
 	tclsh trim/trim.tcl write
 
-# the whole sign-off
-signoff:
+# the whole sign-off, the drawn core's and the whole macro's
+signoff: layout
+	signoff run signoff/core.toml
 	signoff run $(CONFIG)
 
 # the core's layout, drawn by Magic with the kit's device generators, to build/core.gds

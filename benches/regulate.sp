@@ -1,28 +1,54 @@
-sugar-lift regulating from a preset output
+sugar-lift regulating from the pump's running state
 .include cells/sugar_lift.spice
 .include trim/typical_trim.spice
 .param enable_at=100n
 .include benches/stimulus.spice
 
+* start state
+* The first valid decision comes 470 ns after EN. By then VOUT has drooped at the load plus
+* the divider's 2 uA, and it must still sit above the trip point, or a start-up burst runs.
+* At tt the trip point wanders from 2.7985 to 2.8002 V with the comparator's history, and each
+* code above 8 lowers it by 18 mV. The droop is taken on the low-capacitance output (640 pF),
+* so other corners only start higher.
+.param decision_at={enable_at + 470n}
+.param vdecision={2.803 - 18m*(trim_code - 8)}
+.param vstart={vdecision + (iload + 2u)*decision_at/640p}
+.include benches/running.spice
+
 * run length
-* The preset output sits 10 mV above the target, so the first decision after
-* the enable wait reads high and no start-up burst runs. The post script needs
-* two whole pump intervals after the one that follows the first toggle, and
-* that first toggle steps VOUT by about 22 mV at every corner, against 6 to
-* 13 mV for the toggles after it. So the run allows
-* the droop of 15 mV to the first toggle and of 25 mV after it, at the load plus
-* the divider's 2 uA, and two and a half intervals of Cfly (2 VDD - VOUT).
-.param droop={707p*15m/(iload + 2u)}
-.param first={707p*25m/(iload + 2u)}
-.param interval={12p*max(2*vdd - 2.9, 0.3)/(iload + 2u)}
-.param stop={1u + droop + first + 2.5*interval}
+* The window opens at the toggle after the first one and holds eight pump intervals at full
+* load, two below it. An interval is the droop after one toggle of 12 pF with cap high, with
+* a little added for the decision grid. Before the first toggle the output must fall to a trip
+* point up to 8 mV below vdecision, and with cap high (790 pF) it starts that fall higher and
+* falls slower.
+.param intervals={iload >= 40u ? 8 : 2}
+.param interval={13.2p*(2*vdd - 2.80)/(iload + 2u) + 10n}
+.param approach={790p*(vstart - vdecision + 8m)/(iload + 2u) - decision_at}
+.param stop={decision_at + approach + (intervals + 1)*interval}
 
-* regulated state
-.ic v(vout)=2.81
+* toggle counter
+* The run stops soon after the last toggle that the window can need, and stop is only the
+* fallback. A smooth logic copy of PHA and a 10 ns lag of it differ only after an edge, and
+* their difference integrated over 10 ns adds one volt to v(count) for each PHA edge, without
+* loading PHA. A capacitor's own current would ring under the trapezoidal rule and count
+* falsely. At full load the window may open one toggle later, when the decision after the
+* first toggle still pumps.
+bphase phase_level 0 v=0.5*(1 + tanh(20*(v(xdut.pha) - {vdd/2})))
+rlag phase_level phase_lag 10k
+clag phase_lag 0 1p
+bcount 0 count i=1e8*abs(v(phase_level) - v(phase_lag))
+ccount count 0 1
+rcount count 0 1T
+.save v(count)
+.csparam count_stop={intervals + (iload >= 40u ? 3 : 2) - 0.1}
 
-.tran 1n {stop}
+* The maximum step is given apart from the print step, which would otherwise cap it at 1 ns.
+.param tmax=5n
+.tran 1n {stop} 0 {tmax}
 .control
+stop when v(count) > $&count_stop
 run
+rusage time totiter traniter tranpoints accept rejected
 set wr_singlescale
 set wr_vecnames
 wrdata record.txt v(vout) v(vdd) v(clk) v(en) v(xdut.dec) v(xdut.pha) i(vdd) i(vload)
