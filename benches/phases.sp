@@ -33,7 +33,7 @@ cena ena 0 20f
 
 .control
 set num_threads=1
-save v(vdd) v(en) v(ena) v(pha) v(phb) v(phos) v(phosb) v(phl) v(phlb) v(xdut.clk_buf) v(xdut.clk_late)
+save v(vdd) v(en) v(ena) v(pha) v(phb) v(phos) v(phosb) v(phl) v(phlb) v(xdut.clk_buf) v(xdut.clk_gap) v(xdut.clk_late)
 
 * phase timing over the first period
 * The delay chain reads about 5% long at the default reltol, so this short run is tightened.
@@ -50,6 +50,7 @@ let phosb_fall_s = -1
 let phlb_fall_s = -1
 let phlb_rise_s = -1
 let chain_start_s = -1
+let gap_end_s = -1
 let chain_end_s = -1
 meas tran phos_fall_s when v(phos)=$&half fall=1
 meas tran phl_rise_s when v(phl)=$&half rise=1
@@ -61,6 +62,7 @@ meas tran phosb_fall_s when v(phosb)=$&half fall=1
 meas tran phlb_fall_s when v(phlb)=$&half fall=1
 meas tran phlb_rise_s when v(phlb)=$&half rise=1
 meas tran chain_start_s when v(xdut.clk_buf)=$&half rise=1
+meas tran gap_end_s when v(xdut.clk_gap)=$&half rise=1
 meas tran chain_end_s when v(xdut.clk_late)=$&half rise=1
 if phos_fall_s > 0 & phl_rise_s > phos_fall_s & phl_fall_s > phl_rise_s & phos_rise_s > phl_fall_s & phos_end_s > phos_rise_s
   let offset_phase_ns = (phos_end_s - phos_rise_s) * 1e9
@@ -82,9 +84,11 @@ if phos_fall_s > 0 & phl_rise_s > phos_fall_s & phl_fall_s > phl_rise_s & phos_r
     echo "pair_skew_ns = $&pair_skew_ns"
   end
 end
-if chain_start_s > 0 & chain_end_s > chain_start_s
-  let delay_cell_ns = (chain_end_s - chain_start_s) * 1e9 / 11
+if chain_start_s > 0 & gap_end_s > chain_start_s & chain_end_s > gap_end_s
+  let delay_cell_ns = (gap_end_s - chain_start_s) * 1e9 / 4
+  let track_line_ns = (chain_end_s - gap_end_s) * 1e9
   echo "delay_cell_ns = $&delay_cell_ns"
+  echo "track_line_ns = $&track_line_ns"
 end
 
 * enable sequence at the default tolerance

@@ -37,11 +37,9 @@ xmtf TL VBN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2
 xmtg TL VBN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmth TL VBN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* PHL delayed by about 1.5 ns
-xpdly0 PHL VSS VSS VDD VDD PD0 sky130_fd_sc_hd__dlygate4sd3_1
-xpdly1 PD0 VSS VSS VDD VDD PD1 sky130_fd_sc_hd__dlygate4sd3_1
-xpdly2 PD1 VSS VSS VDD VDD PD2 sky130_fd_sc_hd__dlygate4sd3_1
-xpdly3 PD2 VSS VSS VDD VDD PHLD sky130_fd_sc_hd__dlygate4sd3_1
+* PHL delayed by about 1.5 ns, a poly line into one delay cell in place of a four-cell chain
+xpdlyr PHL PD0 VSS sky130_fd_pr__res_high_po w=0.35 l=320
+xpdly0 PD0 VSS VSS VDD VDD PHLD sky130_fd_sc_hd__dlygate4sd3_1
 
 * isolation window, from the rise of PHL until the delayed PHL falls
 xisob PHL PHLD VSS VSS VDD VDD ISOB sky130_fd_sc_hd__nor2_1
@@ -143,6 +141,7 @@ cwg1 G1 VSS 3f
 cwg2 G2 VSS 3f
 cwtl TL VSS 3f
 cwlt LT VSS 2f
+cwpd PD0 VSS 2f
 cwsn SN VSS 2f
 cwrn RN VSS 2f
 cwdec DEC VSS 3f

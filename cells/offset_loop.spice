@@ -16,34 +16,40 @@ xrb7 BR7 VBN VSS sky130_fd_pr__res_high_po w=0.35 l=120
 xmbd VBN VBN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmboff VBN ENAB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* aux pair with resistive loads
-* LVT keeps the aux tail in saturation under Y nodes near 0.9 V at ss_cold. The loads drop about
-* 0.3 V, so the hold capacitors work near where ENA low leaves them (VDD) and their common mode
-* settles within a few periods of ENA.
-xma1 O1 Y1 AT VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xma2 O2 Y2 AT VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmata AT VBN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmatb AT VBN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmatc AT VBN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmatd AT VBN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmate AT VBN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmatf AT VBN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmatg AT VBN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmath AT VBN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xrl10 VDD RL11 VSS sky130_fd_pr__res_high_po w=0.35 l=32
-xrl11 RL11 O1 VSS sky130_fd_pr__res_high_po w=0.35 l=32
-xrl20 VDD RL21 VSS sky130_fd_pr__res_high_po w=0.35 l=32
-xrl21 RL21 O2 VSS sky130_fd_pr__res_high_po w=0.35 l=32
+* aux pair
+xma1a O1 Y1 AT VSS sky130_fd_pr__nfet_01v8 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xma1b O1 Y1 AT VSS sky130_fd_pr__nfet_01v8 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xma2a O2 Y2 AT VSS sky130_fd_pr__nfet_01v8 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xma2b O2 Y2 AT VSS sky130_fd_pr__nfet_01v8 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xmata AT VBN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmatb AT VBN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* PMOS current-source loads, gates on the common-mode midpoint
+xmp1a O1 CM VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmp1b O1 CM VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmp2a O2 CM VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmp2b O2 CM VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* common-mode sense
+* The midpoint is quiet for a differential signal, so each resistor loads its own output
+* and sets the aux gain. The sink pulls the midpoint below the outputs by its current
+* times R/2, which lifts the outputs by the same amount for the hold switches at ss_cold.
+xrc1 O1 CM VSS sky130_fd_pr__res_high_po w=0.35 l=300
+xrc2 O2 CM VSS sky130_fd_pr__res_high_po w=0.35 l=300
+xmcs CM VBN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* loads off while ENA is low
+xmcsoff CM ENA VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * hold switches and half-size dummies
 xmh1n H1 PHOS O1 VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xmh1p H1 PHOSB O1 VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xmh1p H1 PHOSB O1 VDD sky130_fd_pr__pfet_01v8_lvt w=1.68 l=0.35 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 xmhd1n H1 PHOSB H1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xmhd1p H1 PHOS H1 VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xmhd1p H1 PHOS H1 VDD sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xmh2n H2 PHOS O2 VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xmh2p H2 PHOSB O2 VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xmh2p H2 PHOSB O2 VDD sky130_fd_pr__pfet_01v8_lvt w=1.68 l=0.35 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 xmhd2n H2 PHOSB H2 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xmhd2p H2 PHOS H2 VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xmhd2p H2 PHOS H2 VDD sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
 * hold capacitors, 0.3 pF with the bottom plate on VSS, each behind about 9 kOhm that puts
 * a zero near the latch-node pole. No current flows once the switch opens, so the held value is kept.
@@ -52,15 +58,17 @@ xrz2 H2 K2 VSS sky130_fd_pr__res_high_po w=0.35 l=8
 xch1 K1 VSS sky130_fd_pr__cap_mim_m3_1 w=12.25 l=12.25
 xch2 K2 VSS sky130_fd_pr__cap_mim_m3_1 w=12.25 l=12.25
 
-* hold capacitors equalized while ENA is low
-xmhen K1 ENAB K2 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xmhep K1 ENA K2 VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* hold capacitors cleared to VSS while ENA is low
+* With the loads off as well, the cleared capacitors draw no current. After ENA the loads
+* bring the common mode up, and the cleared state leaves no memory of the last enable.
+xmhc1 K1 ENAB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmhc2 K2 ENAB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* correction pair, about 0.6 of the input gm
-xmc1a Y1 H2 CT VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmc1b Y1 H2 CT VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmc2a Y2 H1 CT VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmc2b Y2 H1 CT VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* correction pair
+xmc1a Y1 H2 CT VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmc1b Y1 H2 CT VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmc2a Y2 H1 CT VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmc2b Y2 H1 CT VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmcta CT VBN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmctb CT VBN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmctc CT VBN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -73,6 +81,7 @@ cwo2 O2 VSS 4f
 cwh1 H1 VSS 4f
 cwh2 H2 VSS 4f
 cwat AT VSS 2f
+cwcm CM VSS 4f
 cwct CT VSS 2f
 cwvbn VBN VSS 10f
 .ends offset_loop
