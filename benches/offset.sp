@@ -34,7 +34,9 @@ cphb PHB VSS 20f
 
 .control
 save v(dec) v(phos) v(tap) v(vref) v(vdd) v(ena)
-tran 1n 522n
+* The latch resolves in well under a nanosecond, so the step is held to 0.1 ns. At the
+* default 1 ns the decisions near the trip point followed the time step, not the circuit.
+tran 0.1n 522n 0 0.1n
 set wr_singlescale
 set wr_vecnames
 wrdata offset.txt v(dec) v(phos) v(tap) v(vref) v(vdd) v(ena)

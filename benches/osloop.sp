@@ -64,7 +64,8 @@ let amp = 0.02 * $gainval / ztrans
 alter @istep[pulse] = [ 0 $&amp 260n 1n 1n 10u 20u ]
 
 save v(xcore.xloop.k1) v(xcore.xloop.k2) v(phos) v(vdd) v(step) i(vddcore)
-tran 0.7n 705n
+* step held to 0.1 ns, since the latch decisions set each phase's starting point
+tran 0.1n 705n 0 0.1n
 let held = v(xcore.xloop.k1) - v(xcore.xloop.k2)
 set wr_singlescale
 set wr_vecnames

@@ -47,14 +47,17 @@ xiso ISOB VSS VSS VDD VDD ISO sky130_fd_sc_hd__inv_1
 
 * drain switches and keepers
 * The input drains (Y1, Y2, which the offset loop also uses) leave the latch nodes while the
-* latch swings them, and the keepers hold them at VDD. The input pair, its tail node and the
-* correction pair then stay where they were, so TAP and the hold capacitors see almost no kick.
+* latch swings them. Diode keepers hold them near their tracking level, so the input pair,
+* the correction pair and the aux pair see almost no step, and the next offset phase starts
+* without first pulling the drains down from VDD.
 xmis1a L1 ISO Y1 VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmis1b L1 ISO Y1 VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmis2a L2 ISO Y2 VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmis2b L2 ISO Y2 VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmik1 Y1 ISOB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmik2 Y2 ISOB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmik1 Y1 Y1 KS1 VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmik2 Y2 Y2 KS2 VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmks1 KS1 ISOB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmks2 KS2 ISOB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * latch-node loads, cross-coupled and diode LVT PMOS in an 8:12 finger ratio for a tracking gain near 4.5
 * The diodes are cut while PHL is high so that the latch reaches the rails.
