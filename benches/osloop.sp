@@ -26,11 +26,13 @@ cpha PHA VSS 20f
 cphb PHB VSS 20f
 
 * Correction step: a differential current into the input drains from the latch phase before the
-* offset phase at 277 ns, which the loop must cancel with a 20 mV input-referred correction.
+* offset phase at 527 ns, which the loop must cancel with a 20 mV input-referred correction.
+* That phase is the first after the eight-period enable wait (ENA rises near 125 ns), the
+* earliest at which a decision is used.
 * Its size is set below from the gain and transresistance of the tracking instance.
-istep xcore.Y1 xcore.Y2 PULSE(0 1u 260n 1n 1n 10u 20u)
+istep xcore.Y1 xcore.Y2 PULSE(0 1u 510n 1n 1n 10u 20u)
 * marker of the step for the settling measure
-vstep step 0 PULSE(0 1 260n 1n 1n 10u 20u)
+vstep step 0 PULSE(0 1 510n 1n 1n 10u 20u)
 
 * second core held in the tracking phase, its hold nodes at the settled level; the gain is read
 * on the latch nodes L1 and L2, behind the drain switches
@@ -61,18 +63,18 @@ ac lin 1 100k 100k
 let ztrans = mag(v(xtrack.xcomp.l1) - v(xtrack.xcomp.l2))
 alter itrack acmag = 0
 let amp = 0.02 * $gainval / ztrans
-alter @istep[pulse] = [ 0 $&amp 260n 1n 1n 10u 20u ]
+alter @istep[pulse] = [ 0 $&amp 510n 1n 1n 10u 20u ]
 
 save v(xcore.xloop.k1) v(xcore.xloop.k2) v(phos) v(vdd) v(step) i(vddcore)
 * step held to 0.1 ns, since the latch decisions set each phase's starting point
-tran 0.1n 705n 0 0.1n
+tran 0.1n 955n 0 0.1n
 let held = v(xcore.xloop.k1) - v(xcore.xloop.k2)
 set wr_singlescale
 set wr_vecnames
 wrdata settle.txt v(phos) v(vdd) v(step) held
 
 * core supply current over the last eight periods
-meas tran core_current avg i(vddcore) from=295n to=695n
+meas tran core_current avg i(vddcore) from=545n to=945n
 let idd = -core_current * 1e6
 echo "core_idd_ua = $&idd"
 .endc

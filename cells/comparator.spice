@@ -38,7 +38,7 @@ xmtg TL VBN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2
 xmth TL VBN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * PHL delayed by about 1.5 ns, a poly line into one delay cell in place of a four-cell chain
-xpdlyr PHL PD0 VSS sky130_fd_pr__res_high_po w=0.35 l=320
+xpdlyr PHL PD0 VSS sky130_fd_pr__res_high_po w=0.35 l=200
 xpdly0 PD0 VSS VSS VDD VDD PHLD sky130_fd_sc_hd__dlygate4sd3_1
 
 * isolation window, from the rise of PHL until the delayed PHL falls
