@@ -11,7 +11,7 @@ set rows {
     {pmos {T D xmx1a xmx2a xmx1b xmx2b xmx1c xmx2c xmx1d xmx2d T xmx2e xmx1e xmx2f xmx1f xmx2g xmx1g xmx2h xmx1h D T}}
     {pmos {T D xmd1a xmd2a xmd1b xmd2b xmd1c xmd2c xmd1d xmd2d xmd1e xmd2e xmd1f xmd2f T
            xmd2g xmd1g xmd2h xmd1h xmd2i xmd1i xmd2j xmd1j xmd2k xmd1k xmd2l xmd1l D T}}
-    {pmos {T xmik1 D xmis1a xmis2a xmis2b xmis1b D xmik2 T}}
+    {pmos {T xmks1 xmik1 D xmis1a xmis2a xmis2b xmis1b D xmik2 xmks2 T}}
     {nmos {T D xmta xmcta xmtb xmata xmtc xmctb xmtd xmcs T xmbd xmcte xmboff
            T D xmth xmctd xmtg xmatb xmtf xmctc xmte D T}}
     {nmos {T D xmc1a xmc2a xmc2b xmc1b D T}}
@@ -20,8 +20,8 @@ set rows {
     {nmos {T D xmi2b xmi1b D T} ring}
     {nmos {T xmsa1n xmda1n xmsb1n xmdb1n T xmdb2n xmsb2n xmda2n xmsa2n T}}
     {pmos {T xmsa1p xmda1p xmsb1p xmdb1p T xmdb2p xmsb2p xmda2p xmsa2p T}}
-    {nmos {T xmh1n xmhd1n xmhc1 T xmhc2 xmhd2n xmh2n T}}
-    {pmos {T xmh1p xmhd1p xmhd2p xmh2p T}}
+    {nmos {T xmh1n xmhd1n xmhc1 T xmoeqn T xmhc2 xmhd2n xmh2n T}}
+    {pmos {T xmh1p xmhd1p xmoeqp xmhd2p xmh2p T}}
     {pmos {T D xmp1a xmp2a T xmcsoff T xmp2b xmp1b D T}}
     {res  {xrc1 xrz1 xrz2 xrc2}}
     {cap  {xch1 xch2}}
