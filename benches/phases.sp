@@ -10,7 +10,7 @@ vclk clk_in 0 pulse({vdd} 0 25n 0.2n 0.2n 24.8n 50n)
 ven en_in 0 pwl(0 {vdd} 60n {vdd} 60.2n 0 1085n 0 1085.2n {vdd} 1160n {vdd} 1160.2n 0)
 vdec dec_in 0 pwl(0 0 133n 0 133.2n {vdd} 433n {vdd} 433.2n 0 633n 0 633.2n {vdd}
 + 683n {vdd} 683.2n 0 733n 0 733.2n {vdd} 833n {vdd} 833.2n 0 933n 0 933.2n {vdd}
-+ 983n {vdd} 983.2n 0 1683n 0 1683.2n {vdd})
++ 983n {vdd} 983.2n 0 1683n 0 1683.2n {vdd} 1733n {vdd} 1733.2n 0 1783n 0 1783.2n {vdd})
 
 * kit drivers
 xclkdrv clk_in vss vss vdd vdd clk sky130_fd_sc_hd__inv_2
@@ -34,6 +34,7 @@ cena ena 0 20f
 .control
 set num_threads=1
 save v(vdd) v(en) v(ena) v(pha) v(phb) v(phos) v(phosb) v(phl) v(phlb) v(xdut.clk_buf) v(xdut.clk_late)
++ v(xdut.clk_n) v(xdut.wait_done_n) v(xdut.flag_n)
 
 * phase timing over the first period
 * The delay chain reads about 5% long at the default reltol, so this short run is tightened.
@@ -89,7 +90,7 @@ end
 
 * enable sequence at the default tolerance
 option reltol=1e-3
-tran 1n 1740n 0 4n
+tran 1n 1840n 0 4n
 let half = v(vdd)[0] / 2
 let low = v(vdd)[0] / 5
 let high = v(vdd)[0] * 4 / 5
@@ -104,8 +105,30 @@ if ena_rise_s > 0 & first_toggle_s > ena_rise_s
   echo "wait_periods = $&wait_periods"
 end
 
+* sequence gates' hold, from each gate's clock edge to its own enable falling
+* The clock is an exact 50 ns period, so the edge before a change is found by arithmetic.
+let clk_rise_s = -1
+let clk_n_rise_s = -1
+let wait_gate_off_s = -1
+let flag_gate_off_s = -1
+meas tran clk_rise_s when v(xdut.clk_buf)=$&half rise=1
+meas tran clk_n_rise_s when v(xdut.clk_n)=$&half rise=1
+meas tran wait_gate_off_s when v(xdut.wait_done_n)=$&half fall=1
+meas tran flag_gate_off_s when v(xdut.flag_n)=$&half fall=1
+if clk_rise_s > 0 & clk_n_rise_s > 0 & wait_gate_off_s > clk_rise_s & flag_gate_off_s > clk_n_rise_s
+  let wait_hold = wait_gate_off_s - clk_rise_s - 50n * floor((wait_gate_off_s - clk_rise_s) / 50n)
+  let flag_hold = flag_gate_off_s - clk_n_rise_s - 50n * floor((flag_gate_off_s - clk_n_rise_s) / 50n)
+  let gate_hold_ns = wait_hold * 1e9
+  if flag_hold < wait_hold
+    let gate_hold_ns = flag_hold * 1e9
+  end
+  echo "gate_hold_ns = $&gate_hold_ns"
+end
+
 * expected toggles for the decision used at each CLK fall (50 ns times k)
-compose expect values 0 0 0 0 0 0 0 0 0 0 0 2 2 0 1 0 0 1 1 0 1 1 0 0 0 0 0 0 0 0 0 0 0 2 0
+* The last two windows repeat the flag and a single toggle after the re-enable, which
+* shows that every register stopped by its clock gate has its clock back.
+compose expect values 0 0 0 0 0 0 0 0 0 0 0 2 2 0 1 0 0 1 1 0 1 1 0 0 0 0 0 0 0 0 0 0 0 2 0 1 0
 
 * PHA edges while ENA is high, one per pump toggle
 let points = length(time)

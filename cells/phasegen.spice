@@ -3,22 +3,29 @@
 
 * tie and clock buffers
 xtie VSS VSS VDD VDD tie_hi tie_lo sky130_fd_sc_hd__conb_1
-xclkbuf CLK VSS VSS VDD VDD clk_buf sky130_fd_sc_hd__clkbuf_4 $ 14 clock pins
+xclkbuf CLK VSS VSS VDD VDD clk_buf sky130_fd_sc_hd__clkbuf_4 $ six clock pins
 xclkinv clk_buf VSS VSS VDD VDD clk_n sky130_fd_sc_hd__clkinv_2
 
+* sequence clock gates
+* Each gate stops its registers once they can no longer change, and takes its enable
+* from a state that EN low clears asynchronously, so a re-enable always restarts them.
+xwaitdoneinv wait_done VSS VSS VDD VDD wait_done_n sky130_fd_sc_hd__inv_1
+xcgwait clk_buf wait_done_n VSS VSS VDD VDD gclk_wait sky130_fd_sc_hd__dlclkp_1
+xcgflag clk_n flag_n VSS VSS VDD VDD gclk_flag sky130_fd_sc_hd__dlclkp_1
+
 * enable synchroniser
-xsync1 clk_buf tie_hi EN VSS VSS VDD VDD sync1 sky130_fd_sc_hd__dfrtp_1
-xsync2 clk_buf sync1 EN VSS VSS VDD VDD ena_q sky130_fd_sc_hd__dfrtp_1
+xsync1 gclk_wait tie_hi EN VSS VSS VDD VDD sync1 sky130_fd_sc_hd__dfrtp_1
+xsync2 gclk_wait sync1 EN VSS VSS VDD VDD ena_q sky130_fd_sc_hd__dfrtp_1
 xenabuf ena_q VSS VSS VDD VDD ENA sky130_fd_sc_hd__buf_4 $ core 20 fF and six pins
 * The rising-edge flip-flops are reset by ena_fall, released half a period after ENA,
 * because ENA is released inside their removal window (0.68 ns at ss, -40 C, 1.60 V).
-xenafall clk_buf ENA EN VSS VSS VDD VDD ena_fall sky130_fd_sc_hd__dfrtn_1
+xenafall gclk_flag ENA EN VSS VSS VDD VDD ena_fall sky130_fd_sc_hd__dfrtp_1
 
 * enable wait counter
-xcount0 clk_buf count0_next ena_fall VSS VSS VDD VDD count0 sky130_fd_sc_hd__dfrtp_1
-xcount1 clk_buf count1_next ena_fall VSS VSS VDD VDD count1 sky130_fd_sc_hd__dfrtp_1
-xcount2 clk_buf count2_next ena_fall VSS VSS VDD VDD count2 sky130_fd_sc_hd__dfrtp_1
-xwaitdone clk_buf wait_next ena_fall VSS VSS VDD VDD wait_done sky130_fd_sc_hd__dfrtp_1
+xcount0 gclk_wait count0_next ena_fall VSS VSS VDD VDD count0 sky130_fd_sc_hd__dfrtp_1
+xcount1 gclk_wait count1_next ena_fall VSS VSS VDD VDD count1 sky130_fd_sc_hd__dfrtp_1
+xcount2 gclk_wait count2_next ena_fall VSS VSS VDD VDD count2 sky130_fd_sc_hd__dfrtp_1
+xwaitdone gclk_wait wait_next ena_fall VSS VSS VDD VDD wait_done sky130_fd_sc_hd__dfrtp_1
 xinc0 count0 wait_done VSS VSS VDD VDD count0_next sky130_fd_sc_hd__xnor2_1
 xcarry0 wait_done count0 VSS VSS VDD VDD carry0 sky130_fd_sc_hd__and2b_1
 xinc1 count1 carry0 VSS VSS VDD VDD count1_next sky130_fd_sc_hd__xor2_1
@@ -29,9 +36,9 @@ xwaitset count0 count1 count2 wait_done VSS VSS VDD VDD wait_next sky130_fd_sc_h
 * start-up flag and wait state, falling edge
 xdecinv DEC VSS VSS VDD VDD dec_n sky130_fd_sc_hd__inv_1
 xflagset wait_done dec_n flag VSS VSS VDD VDD flag_next sky130_fd_sc_hd__a21o_1
-xflag clk_buf flag_next ENA VSS VSS VDD VDD flag sky130_fd_sc_hd__dfrtn_1
+xflag gclk_flag flag_next ENA VSS VSS VDD VDD flag sky130_fd_sc_hd__dfrtp_1
 xflaginv flag VSS VSS VDD VDD flag_n sky130_fd_sc_hd__inv_1
-xwaitfall clk_buf wait_done ENA VSS VSS VDD VDD wait_fall sky130_fd_sc_hd__dfrtn_1
+xwaitfall gclk_flag wait_done ENA VSS VSS VDD VDD wait_fall sky130_fd_sc_hd__dfrtp_1
 
 * clock gates
 * DEC enters both gates straight from the comparator's latch. A register in this path
@@ -89,6 +96,9 @@ cw_sync1 sync1 VSS 2f
 cw_ena_q ena_q VSS 2f
 cw_ENA ENA VSS 5f
 cw_ena_fall ena_fall VSS 2f
+cw_wait_done_n wait_done_n VSS 2f
+cw_gclk_wait gclk_wait VSS 2f
+cw_gclk_flag gclk_flag VSS 2f
 cw_count0_next count0_next VSS 2f
 cw_count0 count0 VSS 2f
 cw_count1_next count1_next VSS 2f
