@@ -106,18 +106,28 @@ if ena_rise_s > 0 & first_toggle_s > ena_rise_s
 end
 
 * sequence gates' hold, from each gate's clock edge to its own enable falling
-* The clock is an exact 50 ns period, so the edge before a change is found by arithmetic.
+* The enables' edges are found from the vectors, not by meas, so that a register that
+* never sets still leaves sequence_errors printed. The clock is an exact 50 ns period,
+* so the edge before a change is found by arithmetic.
 let clk_rise_s = -1
 let clk_n_rise_s = -1
-let wait_gate_off_s = -1
-let flag_gate_off_s = -1
 meas tran clk_rise_s when v(xdut.clk_buf)=$&half rise=1
 meas tran clk_n_rise_s when v(xdut.clk_n)=$&half rise=1
-meas tran wait_gate_off_s when v(xdut.wait_done_n)=$&half fall=1
-meas tran flag_gate_off_s when v(xdut.flag_n)=$&half fall=1
-if clk_rise_s > 0 & clk_n_rise_s > 0 & wait_gate_off_s > clk_rise_s & flag_gate_off_s > clk_n_rise_s
-  let wait_hold = wait_gate_off_s - clk_rise_s - 50n * floor((wait_gate_off_s - clk_rise_s) / 50n)
-  let flag_hold = flag_gate_off_s - clk_n_rise_s - 50n * floor((flag_gate_off_s - clk_n_rise_s) / 50n)
+let samples = length(time)
+let places = vector(samples)
+let wait_index = vecmin(places + samples * (v(xdut.wait_done_n) gt half))
+let flag_index = vecmin(places + samples * (v(xdut.flag_n) gt half))
+if clk_rise_s > 0 & clk_n_rise_s > 0 & wait_index > 0 & wait_index < samples & flag_index > 0 & flag_index < samples
+  let i0 = wait_index - 1
+  let v0 = v(xdut.wait_done_n)[$&i0]
+  let v1 = v(xdut.wait_done_n)[$&wait_index]
+  let wait_off_s = time[$&i0] + (time[$&wait_index] - time[$&i0]) * (v0 - half) / (v0 - v1)
+  let i0 = flag_index - 1
+  let v0 = v(xdut.flag_n)[$&i0]
+  let v1 = v(xdut.flag_n)[$&flag_index]
+  let flag_off_s = time[$&i0] + (time[$&flag_index] - time[$&i0]) * (v0 - half) / (v0 - v1)
+  let wait_hold = wait_off_s - clk_rise_s - 50n * floor((wait_off_s - clk_rise_s) / 50n)
+  let flag_hold = flag_off_s - clk_n_rise_s - 50n * floor((flag_off_s - clk_n_rise_s) / 50n)
   let gate_hold_ns = wait_hold * 1e9
   if flag_hold < wait_hold
     let gate_hold_ns = flag_hold * 1e9

@@ -19,15 +19,15 @@ The phase generator (cells/phasegen.spice) is built from sky130_fd_sc_hd cells o
 
 CLK is buffered once (clk_buf) and drives an eleven-cell chain of dlygate4sd3_1. PHL is the AND of CLK, the chain's output (clk_late) and PHOSB, so it rises one chain delay after CLK rises and falls with CLK. PHOS is the NOR of CLK, PHL and the fourth cell's output (clk_gap), so it falls with the CLK rise and rises about 2 ns after the CLK fall at tt, once PHL has fallen. Each phase is also gated by the other's output (PHOSB into the latch-phase gate, PHL into the offset-phase gate), as a backstop to the delay cells. Each complement is taken from the same gate output as its phase, one stage apart.
 
-The figures below come from the first period of benches/phases.sp, run at reltol=1e-4 (see phasegen-delay-accuracy.md). All crossings are at VDD/2.
+The figures below come from the first period of benches/phases.sp, run at reltol=1e-4 (see the note The delay chain's timing depends on reltol). All crossings are at VDD/2.
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| offset_phase_ns (PHOS high) | 23.02 | 22.77 | 23.60 |
-| tracking_ns (PHOS fall to PHL rise) | 4.50 | 3.75 | 3.28 |
-| gap_ns (smallest non-overlap) | 2.01 | 2.22 | 1.43 |
+| offset_phase_ns (PHOS high) | 23.01 | 22.75 | 23.59 |
+| tracking_ns (PHOS fall to PHL rise) | 4.51 | 3.75 | 3.29 |
+| gap_ns (smallest non-overlap) | 2.01 | 2.23 | 1.43 |
 | pair_skew_ns (a phase against its complement) | 0.07 | 0.13 | 0.06 |
-| delay_cell_ns (one dlygate4sd3_1 in the chain) | 0.404 | 0.331 | 0.294 |
+| delay_cell_ns (one dlygate4sd3_1 in the chain) | 0.404 | 0.330 | 0.294 |
 
 Note that the delay cells run faster at ss_cold than at tt (0.33 ns against 0.40 ns a cell). The shortest tracking time is therefore at ff_hot, and the shortest offset phase (22.8 ns) at ss_cold.
 
@@ -39,17 +39,32 @@ A three-bit counter on the CLK rise sets wait_done on the eighth rise after ENA,
 
 | Register | Clock | Reset | Function |
 |---|---|---|---|
-| sync1, ena_q | CLK rise | EN | enable synchroniser |
-| ena_fall | CLK fall | EN | ENA retimed, resets the rising-edge registers |
-| count0..count2, wait_done | CLK rise | ena_fall | eight-period enable wait |
-| wait_fall | CLK fall | ENA | wait_done retimed for the rising-edge gate |
-| flag | CLK fall | ENA | start-up flag, set by the first DEC low after the wait |
+| sync1, ena_q | gclk_wait | EN | enable synchroniser |
+| ena_fall | gclk_flag | EN | ENA retimed, resets the rising-edge registers |
+| count0..count2, wait_done | gclk_wait | ena_fall | eight-period enable wait |
+| wait_fall | gclk_flag | ENA | wait_done retimed for the rising-edge gate |
+| flag | gclk_flag | ENA | start-up flag, set by the first DEC low after the wait |
 | tog_fall | gclk_fall | ENA | pump toggle on the CLK fall |
 | tog_rise | gclk_rise | ena_fall | second pump toggle of the start-up burst, on the CLK rise |
 
+## Clock gating
+
+Every register runs from one of four dlclkp_1 clock gates. The gates on clk_buf pass the CLK rise and those on clk_n pass the CLK fall, so every register is a rising-edge flip-flop (dfrtp_1 or dfrbp_1). Two gates serve the pump toggles and two stop the enable sequence's registers once they can no longer change. Once the flag is set, only the gate of tog_fall passes an edge, and only in a period whose decision reads low.
+
+| Gate | Clock | Enable | Registers | Stops |
+|---|---|---|---|---|
+| xcgwait (gclk_wait) | clk_buf | NOT wait_done | sync1, ena_q, count0..count2, wait_done | at the CLK rise after wait_done is set |
+| xcgflag (gclk_flag) | clk_n | NOT flag | ena_fall, wait_fall, flag | at the CLK fall after the flag is set |
+| xcgfall (gclk_fall) | clk_n | DEC AND wait_done | tog_fall | in every period whose decision is skipped |
+| xcgrise (gclk_rise) | clk_buf | DEC AND wait_fall AND NOT flag | tog_rise | except in the start-up burst |
+
+Each sequence gate takes its enable from a register of its own group, and the register's reset clears it. When EN falls, wait_done (through ena_fall) and the flag (through ENA) are cleared asynchronously, so both gates open again, and on the next enable every register runs exactly as on the first. The registers that the gates stop hold constant values by then, which the following chain of implications shows. wait_done can only be set after ENA and ena_fall are high, and a set wait_done holds the counter. The flag can only be set at a CLK fall that sees wait_done, and wait_fall samples wait_done at the same edge.
+
+An enable changes only just after its own gate's clock edge (at the earliest through the gate, a clock-to-output delay and one inverter), so each gate has about half a period of setup. The bench prints the smallest interval from a sequence gate's clock edge to its enable falling as gate_hold_ns, which must exceed the gate's hold time. The kit's Liberty gives dlclkp_1 a hold time of at most 0.47 ns at ss, -40 C, 1.60 V for clock edges up to 2.5 ns, and a negative one at ff, 100 C, 1.95 V. When EN falls, an enable rises at an arbitrary time. A gate that then passes a runt edge or none does no harm, because all of its registers are held in reset while EN is low.
+
 ## Pulse skipping and the start-up burst
 
-Two dlclkp_1 clock gates drive the toggle flip-flops. The falling-edge gate is clocked by inverted CLK with DEC AND wait_done as its enable, so its latch follows DEC while CLK is high and passes the CLK fall when DEC is high. DEC is taken straight from the comparator's latch here, because a registered decision would reach the gate one edge late and make the pump fire twice. The rising-edge gate is clocked by CLK with DEC AND wait_fall AND NOT flag as its enable, so during the burst it passes the next CLK rise as well. PHA is the XOR of the two toggle bits and PHB its complement, both ANDed with ENA.
+Two of the clock gates drive the toggle flip-flops. The falling-edge gate is clocked by inverted CLK with DEC AND wait_done as its enable, so its latch follows DEC while CLK is high and passes the CLK fall when DEC is high. DEC is taken straight from the comparator's latch here, because a registered decision would reach the gate one edge late and make the pump fire twice. The rising-edge gate is clocked by CLK with DEC AND wait_fall AND NOT flag as its enable, so during the burst it passes the next CLK rise as well. PHA is the XOR of the two toggle bits and PHB its complement, both ANDed with ENA.
 
 | Decision at a CLK fall | Toggles in that period |
 |---|---|
@@ -60,15 +75,45 @@ Two dlclkp_1 clock gates drive the toggle flip-flops. The falling-edge gate is c
 
 For example, a re-enable with VOUT still charged sees DEC low at its first decision after the wait, sets the flag at once and never bursts. With EN low, PHA and PHB are both low. PHB rises with ENA, which puts the doubler in its first state. That edge is not counted as a toggle, since PHA does not move, but the doubler can make one transfer on it at the start of the wait.
 
+## Supply current and simulation cost
+
+We measured the phase generator's own supply current in regulation with a scratch copy of benches/phases.sp, which feeds the phase generator from a source of its own, so the kit drivers' current is left out. After the enable, the wait and a burst of two decisions, the flag is set by a low decision at 0.65 us. From then on DEC reads high at every fourth decision, which gives five toggles in the 20-period window from 0.70 to 1.70 us (25% of the decisions, near the 29% of the regulate run at tt and 50 uA). The current is the average over the window. The counts are ngspice's rusage at the window's end less those at a stop at its start, in the same run, with the regulate bench's transient settings (1 ns print step, 5 ns largest step, KLU and default tolerances).
+
+| Corner | Current before | Current after | Iterations before | Iterations after | Accepted points before | Accepted points after | Rejected points before | Rejected points after |
+|---|---|---|---|---|---|---|---|---|
+| tt | 17.95 uA | 16.38 uA | 18 437 | 18 427 | 2 569 | 2 565 | 755 | 746 |
+| ss_cold | 15.65 uA | 14.31 uA | 19 001 | 19 479 | 2 416 | 2 489 | 756 | 832 |
+| ff_hot | 21.99 uA | 19.78 uA | 16 836 | 16 521 | 2 543 | 2 543 | 755 | 686 |
+
+The window's analysis CPU was 47.1, 38.3 and 27.7 s before and 43.8, 34.1 and 37.4 s after (tt, ss_cold, ff_hot), which follows the host's load from other jobs more than the netlist.
+
+The gates save 1.3 to 2.2 uA, about a tenth of the phase generator's current. They leave the time step where it was, because the stopped flip-flops switched at the same instants as clk_buf, the delay chain and the phase gates, which set the time points. The cost of a period can therefore fall only with fewer stages switching after each CLK edge, which means a shorter tracking delay chain. The whole macro agrees (regulate bench at tt and 50 uA, `signoff sim signoff/sugar_lift.toml regulate --corner tt --at iload=50u -j 1`, the core drawn).
+
+| Figure | Before | After |
+|---|---|---|
+| vout_mean | 2.8013 V | 2.8013 V |
+| ripple_mv | 14.793 | 14.787 |
+| pump_duty_pct | 29.03 | 29.03 |
+| toggles_per_pump | 1 | 1 |
+| idd_ua | 173.24 | 171.72 |
+| transient iterations | 48 099 | 47 404 |
+| accepted points | 6 465 | 6 465 |
+| rejected points | 1 931 | 1 759 |
+
+The analysis CPU of these runs (176 s before and 194 s after) moved with the host's load from other jobs, so the iteration counts are the figure to compare.
+
 ## Testbench
 
-benches/phases.sp holds the phase generator alone, with CLK, EN and DEC from PWL sources through inv_2 with 200 ps edges, and the loads in the port table. DEC changes 8 ns after each CLK rise. The decision pattern is DEC high before ENA, low for six wait periods and high for the last two (which must be ignored), high twice (burst), low once (flag), then 1, 0, 0, 1, 1, 0, 1, 1. EN then falls for about 1.5 periods and rises again, DEC stays high through the second wait and the burst's first decision, and the pattern ends with a low decision. The bench counts PHA edges while ENA is high in a window around each CLK fall and compares them with the expected count. It also flags any window in which PHA or PHB is above 20% of VDD while disabled, or PHA and PHB sit at the same level while running. sequence_errors is the number of windows that break a rule.
+benches/phases.sp holds the phase generator alone, with CLK, EN and DEC from PWL sources through inv_2 with 200 ps edges, and the loads in the port table. DEC changes 8 ns after each CLK rise. The decision pattern is DEC high before ENA, low for six wait periods and high for the last two (which must be ignored), high twice (burst), low once (flag), then 1, 0, 0, 1, 1, 0, 1, 1. EN then falls for about 1.5 periods and rises again, DEC stays high through the second wait and the burst's first decision, then reads low once (flag) and high once, which must give a single toggle. Those last decisions show that the gated registers get their clocks back after a re-enable, since a flag left clear would burst again. The bench counts PHA edges while ENA is high in a window around each CLK fall and compares them with the expected count. It also flags any window in which PHA or PHB is above 20% of VDD while disabled, or PHA and PHB sit at the same level while running. sequence_errors is the number of windows that break a rule.
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
 | wait_periods | 8 | 8 | 8 |
 | sequence_errors | 0 | 0 | 0 |
+| gate_hold_ns | 0.40 | 0.67 | 0.31 |
 
-In scratch runs at tt the check caught two planted faults. With the flag left out of the rising-edge gate, five windows after the flag read two toggles for one. With the wait ending one period early, wait_periods read 7 and the last wait decision of each enable read two toggles for none.
+Every figure of this page from benches/phases.sp comes from `signoff sim signoff/sugar_lift.toml phases --corner CORNER -j 1` at tt, ss_cold and ff_hot on the netlist with the sequence gates.
 
-Nets that a bench may probe, under the instance (for example v(xdut.xphasegen.wait_done) in a whole-macro bench), are clk_buf, clk_n, clk_gap, clk_late, ena_q, ena_fall, count0..count2, wait_done, wait_fall, flag, gate_fall, gate_rise, gclk_fall, gclk_rise, tog_fall and tog_rise.
+In scratch runs at tt the check caught two planted faults. With the flag left out of the rising-edge gate, five windows after the flag read two toggles for one. With the wait ending one period early, wait_periods read 7 and the last wait decision of each enable read two toggles for none. With the sequence gate of the falling-edge registers enabled by NOT wait_done (one enable for both sequence gates), that gate stopped before wait_fall was set, and the three burst windows read one toggle for two.
+
+Nets that a bench may probe, under the instance (for example v(xdut.xphasegen.wait_done) in a whole-macro bench), are clk_buf, clk_n, clk_gap, clk_late, ena_q, ena_fall, count0..count2, wait_done, wait_done_n, wait_fall, flag, flag_n, gate_fall, gate_rise, gclk_wait, gclk_flag, gclk_fall, gclk_rise, tog_fall and tog_rise.
