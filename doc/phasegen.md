@@ -114,6 +114,6 @@ benches/phases.sp holds the phase generator alone, with CLK, EN and DEC from PWL
 
 Every figure of this page from benches/phases.sp comes from `signoff sim signoff/sugar_lift.toml phases --corner CORNER -j 1` at tt, ss_cold and ff_hot on the netlist with the sequence gates.
 
-In scratch runs at tt the check caught two planted faults. With the flag left out of the rising-edge gate, five windows after the flag read two toggles for one. With the wait ending one period early, wait_periods read 7 and the last wait decision of each enable read two toggles for none. With the sequence gate of the falling-edge registers enabled by NOT wait_done (one enable for both sequence gates), that gate stopped before wait_fall was set, and the three burst windows read one toggle for two.
+In scratch runs at tt the check caught three planted faults, each applied to a copy. With the flag left out of the rising-edge gate, five windows after the flag read two toggles for one. With the wait ending one period early, wait_periods read 7 and the last wait decision of each enable read two toggles for none. With the sequence gate of the falling-edge registers enabled by NOT wait_done (one enable for both sequence gates), that gate stopped before wait_fall was set, and the three burst windows read one toggle for two.
 
 Nets that a bench may probe, under the instance (for example v(xdut.xphasegen.wait_done) in a whole-macro bench), are clk_buf, clk_n, clk_gap, clk_late, ena_q, ena_fall, count0..count2, wait_done, wait_done_n, wait_fall, flag, flag_n, gate_fall, gate_rise, gclk_wait, gclk_flag, gclk_fall, gclk_rise, tog_fall and tog_rise.
