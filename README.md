@@ -60,28 +60,44 @@ The decision noise does not appear in the transient runs, which are noiseless. I
 
 ## Running it
 
-The whole macro regulating at typical, printing its figures at no load, 5 uA and 50 uA (the no-load run takes about 25 CPU minutes, because it must hold two whole pump intervals of about 4 us):
+The whole macro regulating at typical and 50 uA, about 3 CPU minutes (it builds the core's layout first):
 
     make regulate
 
-The project's tests, which CI runs (CI then runs the whole sign-off):
+The project's tests, which CI runs before it builds the layout and runs both sign-offs:
 
     make test
 
-Other targets: `make trim` runs the production trim at typical and writes the typical-trim code to trim/typical_trim.spice, and `make signoff` runs the whole sign-off.
+Other targets:
+
+| Target | What it does |
+|---|---|
+| `make layout` | draws the core in Magic (layout/core.tcl) and writes build/core.gds |
+| `make plots` | draws doc/core.png from the built GDS |
+| `make regulate-all` | every operating point of the regulate bench that the sign-off runs, about an hour of CPU |
+| `make crossings` | each block's shortest bench at the four crossings of the specification's ranges (doc/notes/crossings.md), outside CI |
+| `make trim` | the production trim at typical, which writes the typical-trim code to trim/typical_trim.spice |
+| `make signoff` | both sign-offs, the drawn core's and the whole macro's |
 
 ## Tools
 
-The project needs the `signoff` command, the sign-off tool installed on the design machines, together with ngspice 45, Tcl 8.6 and the sky130A kit under `$PDK_ROOT`. `signoff run signoff/sugar_lift.toml` simulates every bench at the typical, slow-cold and fast-hot corners and holds each figure to the specification. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the open list in signoff/pending, which CI prints.
+The project needs the `signoff` command, the sign-off tool installed on the design machines, together with ngspice 45, Magic, Netgen, KLayout, Tcl 8.6 and the sky130A kit under `$PDK_ROOT`. `signoff run signoff/sugar_lift.toml` simulates every bench at the typical, slow-cold and fast-hot corners, with the core extracted from its layout, and holds each figure to the specification. `signoff run signoff/core.toml` checks the drawn core alone: DRC in the kit's KLayout deck and in Magic, LVS against cells/core.spice, and the noise row on the extracted core. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the open list in signoff/pending, which CI prints.
+
+## The drawn core
+
+The comparator, the offset-cancellation loop and the bias are drawn by layout/core.tcl with Magic's sky130 device generators (doc/core-layout.md). Every schematic instance is its own device, placed in mirrored rows about one vertical axis, with the input pair as a cross-quad in a guard ring and the other matched pairs interdigitated with dummies. The script takes every size from the netlist, so the layout follows a resized schematic without an edit. The other blocks are still simulated from their schematics with estimated wire loads.
+
+![The drawn core](doc/core.png)
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | cells/ | one hand-written SPICE subcircuit a file; cells/sugar_lift.spice only wires the blocks |
+| layout/ | the core's layout script for Magic, its placement, netlist reader and picture script |
 | benches/ | plain ngspice testbenches, one for each figure group |
 | measure/ | Tcl that reads the whole-macro records and gives their figures |
 | trim/ | the production trim procedure in Tcl and the generated typical-trim include |
 | signoff/ | the sign-off configuration, the locked limits and the open list |
-| tests/ | tests of the project's own measurement and trim code |
+| tests/ | tests of the project's own measurement and trim code, and the planted faults (tests/faults/) |
 | doc/ | the design review table and the design notes |
