@@ -8,9 +8,8 @@ set rows {
     {nmos {T xmws3 xmws2 xmws1 xmlt T xmeqn xmwr1 xmwr2 xmwr3 T}}
     {pmos {T xmpsn xmds1 xmeqp T xmds2 xmprn T}}
     {nmos {T D xml1a xml2a xml2b xml1b D T}}
-    {pmos {T D xmx1a xmx2a xmx1b xmx2b xmx1c xmx2c xmx1d xmx2d T xmx2e xmx1e xmx2f xmx1f xmx2g xmx1g xmx2h xmx1h D T}}
-    {pmos {T D xmd1a xmd2a xmd1b xmd2b xmd1c xmd2c xmd1d xmd2d xmd1e xmd2e xmd1f xmd2f T
-           xmd2g xmd1g xmd2h xmd1h xmd2i xmd1i xmd2j xmd1j xmd2k xmd1k xmd2l xmd1l D T}}
+    {pmos {T D xmx1a xmx2a T xmx2b xmx1b D T}}
+    {pmos {T D xmd1a xmd2a xmd1b xmd2b T xmd2c xmd1c xmd2d xmd1d D T}}
     {pmos {T xmks1 xmik1 D xmis1a xmis2a xmis2b xmis1b D xmik2 xmks2 T}}
     {nmos {T D xmta xmcta xmtb xmata xmtc xmctb xmtd xmcs T xmbd xmcte xmboff
            T D xmth xmctd xmtg xmatb xmtf xmctc xmte D T}}
