@@ -65,11 +65,12 @@ xrz2 H2 K2 VSS sky130_fd_pr__res_high_po w=0.35 l=8
 xch1 K1 VSS sky130_fd_pr__cap_mim_m3_1 w=12.25 l=12.25
 xch2 K2 VSS sky130_fd_pr__cap_mim_m3_1 w=12.25 l=12.25
 
-* hold capacitors cleared to VSS while ENA is low
-* With the loads off as well, the cleared capacitors draw no current. After ENA the loads
-* bring the common mode up, and the cleared state leaves no memory of the last enable.
-xmhc1 K1 ENAB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xmhc2 K2 ENAB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* hold capacitors equalized while ENA is low
+* They are shorted to each other, not cleared to VSS, because the hold switches still follow
+* PHOS with ENA low and the load switch holds the outputs at VDD, so a clear to VSS would draw
+* a DC current from VDD. Equalizing leaves no differential memory of the last enable.
+xmhc1 K1 ENAB KM VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmhc2 K2 ENAB KM VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * correction pair
 xmc1a Y1 H2 CT VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
