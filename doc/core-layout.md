@@ -14,7 +14,7 @@ The devices sit in horizontal rows, centred on one vertical axis. The right half
 | delay line | the 320 um poly line into the delay cell | 8 segments |
 | logic NMOS, logic PMOS | set and reset pull-downs, latch tail, equalizer, precharge, diode switches | set side left, reset side right |
 | latch NMOS | latch pair | A B B A, dummies at both ends |
-| cross-coupled PMOS, diode PMOS | latch-node loads, 8 and 12 fingers a side | A B A B on the left, mirrored on the right, dummies |
+| cross-coupled PMOS, diode PMOS | latch-node loads, two cross-coupled fingers of 2 um and four diode fingers of 1.5 um a side | A B on the left, mirrored on the right, dummies |
 | drain switches | drain switches and keepers | A B B A, keepers outside |
 | tails and bias | input, aux and correction tails, bias diode, common-mode sink | one interdigitated row, unit devices of 1/1 with the two 2/1 aux tails among them |
 | correction pair, aux pair | | A B B A each, dummies |
@@ -38,31 +38,28 @@ Every port is labelled on metal in the top cell, and so is every inner net that 
 
 ## Results
 
-The sign-off of the core alone is `signoff run signoff/core.toml -j 2`. It ends SIGNOFF PASS: no error in the kit's KLayout deck or in Magic's full rules, LVS matching 178 devices and 10 ports, the planted hold-plate fault caught by LVS, and the noise row on the extracted core.
+The sign-off of the core alone is `signoff run signoff/core.toml -j 2`. It ends SIGNOFF PASS: no error in the kit's KLayout deck or in Magic's full rules, LVS matching 154 devices and 10 ports, the planted hold-plate fault caught by LVS, and the noise row on the extracted core.
 
 | Figure | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| Input-referred noise (.noise estimate), extracted core | at most 0.8 mV | 0.212 | 0.171 | 0.257 |
+| Input-referred noise (.noise estimate), extracted core | at most 0.8 mV | 0.259 | 0.214 | 0.305 |
 
-The wiring capacitance of the matched nets below is the sum of the extracted capacitors on each net (to every other net), read from build/extracted/core.spice after `signoff extract signoff/core.toml core`. The schematic's estimates were 4 fF on Y, 3 fF on L, 4 fF on O and H and 3 fF on G.
+The wiring capacitance of the matched nets below is the sum of the extracted capacitors on each net (to every other net), read from build/extracted/core.spice after `signoff extract signoff/core.toml core`. The schematic's estimates were 4 fF on Y, 3 fF on L, 4 fF on O and H and 3 fF on G. The first column pair is the layout with 20 load fingers of 0.5 um a side on each latch node, the second the present one with six wider fingers.
 
-| Net | Side 1 (fF) | Side 2 (fF) |
-|---|---|---|
-| Y | 21.4 | 19.8 |
-| L | 46.1 | 46.4 |
-| O | 23.3 | 22.4 |
-| H | 23.7 | 23.7 |
-| K | 32.1 | 32.1 |
-| G | 14.6 | 14.7 |
-
-The offset loop does not settle within its phase on the extracted core at any corner. At this revision of the core it misses at tt and ss_cold on the schematic too, while at ff_hot the schematic settles with 3.1 ns to spare and the extracted core misses by 22 ns.
-
-| Figure (osloop bench) | Limit | tt | ss_cold | ff_hot |
+| Net | 0.5 um fingers, side 1 (fF) | side 2 (fF) | wide fingers, side 1 (fF) | side 2 (fF) |
 |---|---|---|---|---|
-| settle_margin_ns, extracted core | at least 0 | -22.4 | -135.2 | -22.4 |
-| settle_margin_ns, schematic without wire estimates | at least 0 | -21.2 | -111.5 | 3.1 |
-| tracking_gain, extracted core | 3 to 6 | 4.57 | 4.84 | 3.95 |
+| L | 47.5 | 47.6 | 29.4 | 28.0 |
+| Y | 21.2 | 19.0 | 21.2 | 19.0 |
+| O | 26.7 | 26.4 | 26.7 | 26.4 |
+| H | 24.7 | 24.7 | 24.7 | 24.7 |
+| K | 29.3 | 29.2 | 29.3 | 29.2 |
+| G | 14.7 | 14.7 | 14.7 | 14.7 |
 
-These come from `signoff sim signoff/sugar_lift.toml osloop --corner CORNER -j 1`, with the core's layout given in signoff/sugar_lift.toml, and with `--schematic` for the schematic row. The schematic figures at ss_cold and ff_hot were run with the phase generator of the same revision of the core, which moves the extracted margins by less than 0.3 ns.
+| Figure (osloop bench), extracted core | Limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| settle_margin_ns | at least 0 | 1.27 | 5.51 | 3.74 |
+| tracking_gain | 3 to 6 | 4.10 | 4.00 | 3.66 |
 
-The latch and Y nodes carry about 43 fF and 17 fF a side more than the schematic's estimates. Each latch node has 49 terminals, 40 of them on load fingers of nf=1, so the wiring cannot come near the estimates, and the core's sizes and compensation must allow for the extracted figures above.
+These come from `signoff sim signoff/sugar_lift.toml osloop --corner CORNER -j 1`, with the core's layout given in signoff/sugar_lift.toml.
+
+The latch nodes are not wired symmetrically for the clocks. L1 couples 2.9 fF to ISO and 2.8 fF to ISOB, while L2 couples 1.2 fF to ISO and 0.1 fF to ISOB, and L2 also couples about 1.4 fF each to the set and reset nodes, which jump at the rise of PHL. Every one of these edges comes at the latch instant, outside the offset loop, so it acts as a fixed latch offset. The note on clock coupling at the latch nodes gives its effect.
