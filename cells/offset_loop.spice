@@ -58,10 +58,10 @@ xmh2p H2 PHOSB O2 VDD sky130_fd_pr__pfet_01v8_lvt w=1.68 l=0.35 ad=0.4872 as=0.4
 xmhd2n H2 PHOSB H2 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmhd2p H2 PHOS H2 VDD sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
-* hold capacitors, 0.3 pF with the bottom plate on VSS, each behind about 9 kOhm that puts
+* hold capacitors, 0.3 pF with the bottom plate on VSS, each behind about 11 kOhm that puts
 * a zero near the latch-node pole. No current flows once the switch opens, so the held value is kept.
-xrz1 H1 K1 VSS sky130_fd_pr__res_high_po w=0.35 l=8
-xrz2 H2 K2 VSS sky130_fd_pr__res_high_po w=0.35 l=8
+xrz1 H1 K1 VSS sky130_fd_pr__res_high_po w=0.35 l=10
+xrz2 H2 K2 VSS sky130_fd_pr__res_high_po w=0.35 l=10
 xch1 K1 VSS sky130_fd_pr__cap_mim_m3_1 w=12.25 l=12.25
 xch2 K2 VSS sky130_fd_pr__cap_mim_m3_1 w=12.25 l=12.25
 

@@ -22,7 +22,7 @@ The devices sit in horizontal rows, centred on one vertical axis. The right half
 | input switches | NMOS row, then PMOS row | positive gate left, negative gate right |
 | hold switches | NMOS row with the clear switches, then PMOS row | |
 | aux loads | PMOS current sources and the load switch | A B B A |
-| common-mode and zero resistors | 300 um lines (8 segments) and 8 um lines | |
+| common-mode and zero resistors | 300 um lines (8 segments) and 10 um lines | |
 | hold capacitors | two cap_mim_m3_1, bottom plates on VSS | side by side, mirrored |
 | bias switch, bias string | PMOS, then eight 120 um lines (4 segments each) | |
 

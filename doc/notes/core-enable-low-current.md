@@ -2,7 +2,7 @@
 
 With EN low the core drew about 20 uA at tt once the clock stopped with CLK low. The load switch pulls the common-mode node of the aux amplifier to VDD, each common-mode resistor then holds its aux output at VDD, the hold switches still follow PHOS, and the clear switches pulled the hold capacitors to VSS, so a DC path ran from VDD through a resistor, a hold switch and the zero resistor into each clear switch.
 
-The two clear switches now short the hold capacitors to each other through a common midpoint, and no longer go to VSS. With ENA low both capacitors then follow their aux outputs to VDD, and no current flows. The equalized state keeps no differential memory of the last enable, and after ENA the hold switches bring both capacitors to the aux outputs within a few nanoseconds, well inside the eight-period enable wait.
+The two clear switches now short the hold capacitors to each other through a common midpoint, and no longer go to VSS. With ENA low both capacitors then follow their aux outputs to VDD, and no current flows. The equalized state keeps no differential memory of the last enable, and after ENA the hold switches bring both capacitors to the aux outputs through the zero resistors (about 11 kOhm into 0.3 pF, a time constant of 3.3 ns), well inside the eight-period enable wait.
 
 | Core current, EN low, tt | Clock running | Clock stopped, CLK low |
 |---|---|---|
