@@ -38,26 +38,26 @@ Every port is labelled on metal in the top cell, and so is every inner net that 
 
 ## Results
 
-The sign-off of the core alone is `signoff run signoff/core.toml -j 2`. It ends SIGNOFF PASS: no error in the kit's KLayout deck or in Magic's full rules, LVS matching 154 devices and 10 ports, the planted hold-plate fault caught by LVS, and the noise row on the extracted core.
+The sign-off of the core alone is `signoff run signoff/core.toml -j 1`. It ends SIGNOFF PASS: no error in the kit's KLayout deck or in Magic's full rules, LVS matching 154 devices and 10 ports, the planted hold-plate fault caught by LVS, and the noise row on the extracted core.
 
 | Figure | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| Input-referred noise (.noise estimate), extracted core | at most 0.8 mV | 0.259 | 0.214 | 0.305 |
+| Input-referred noise (.noise estimate), extracted core | at most 0.8 mV | 0.261 | 0.215 | 0.308 |
 
-The wiring capacitance of the matched nets below is the sum of the extracted capacitors on each net (to every other net), read from build/extracted/core.spice after `signoff extract signoff/core.toml core`. The schematic's estimates were 4 fF on Y, 3 fF on L, 4 fF on O and H and 3 fF on G. The first column pair is the layout with 20 load fingers of 0.5 um a side on each latch node, the second the present one with six wider fingers.
+The wiring capacitance of the matched nets below is the sum of the extracted capacitors on each net (to every other net), read from build/extracted/core.spice after `signoff extract signoff/core.toml core`. The schematic's estimates were 4 fF on Y, 3 fF on L, 4 fF on O and H and 3 fF on G. The first column pair is the layout with 20 load fingers of 0.5 um a side on each latch node, the second the present one with six wider fingers and 10 um zero resistors.
 
 | Net | 0.5 um fingers, side 1 (fF) | side 2 (fF) | wide fingers, side 1 (fF) | side 2 (fF) |
 |---|---|---|---|---|
 | L | 47.5 | 47.6 | 29.4 | 28.0 |
 | Y | 21.2 | 19.0 | 21.2 | 19.0 |
-| O | 26.7 | 26.4 | 26.7 | 26.4 |
-| H | 24.7 | 24.7 | 24.7 | 24.7 |
-| K | 29.3 | 29.2 | 29.3 | 29.2 |
+| O | 26.7 | 26.4 | 26.8 | 26.5 |
+| H | 24.7 | 24.7 | 24.9 | 24.9 |
+| K | 29.3 | 29.2 | 29.1 | 29.1 |
 | G | 14.7 | 14.7 | 14.7 | 14.7 |
 
 | Figure (osloop bench), extracted core | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| settle_margin_ns | at least 0 | 1.27 | 5.51 | 3.74 |
+| settle_margin_ns | at least 0 | 8.15 | 3.02 | 4.82 |
 | tracking_gain | 3 to 6 | 4.10 | 4.00 | 3.66 |
 
 These come from `signoff sim signoff/sugar_lift.toml osloop --corner CORNER -j 1`, with the core's layout given in signoff/sugar_lift.toml.

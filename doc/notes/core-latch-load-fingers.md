@@ -6,6 +6,10 @@ We merged the load fingers into two cross-coupled fingers of 2 um and four diode
 
 | settle_margin_ns, extracted core | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| merged load fingers | 1.27 | 5.51 | 3.74 |
+| merged load fingers, zero resistors of 8 um | 1.27 | 5.51 | 3.74 |
+| zero resistors of 9 um | 1.55 | 4.32 | 3.93 |
+| zero resistors of 10 um | 8.15 | 3.02 | 4.82 |
+
+The margin at tt was then the smallest, because the held correction overshot by 7% in the first phase and came back into the 1% band only near its end. A longer zero resistor moves the zero down and trades margin at ss_cold for margin at tt and ff_hot, so we took 10 um (about 11 kOhm), which leaves at least 3 ns at every corner. The 9 um row comes from the osloop run folders with the resistors lengthened in the extracted netlist and rerun in ngspice outside the project.
 
 Shown by `signoff sim signoff/sugar_lift.toml osloop --corner CORNER -j 1` after `make layout`, and the wiring by summing the capacitors on each net in build/extracted/core.spice after `signoff extract signoff/core.toml core`.
