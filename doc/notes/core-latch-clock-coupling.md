@@ -1,6 +1,6 @@
 # Core: clock coupling at the latch nodes
 
-The whole macro did not regulate with the drawn core. At 50 uA every decision pumped at tt and ss_cold (pump_duty_pct 100), and the output rose to 2.906 V and 2.838 V. At ff_hot it read 2.862 V with 82.5 mV of ripple. The figures are the same with the zero resistors at 8 um and at 10 um. The offset bench found no trip point at all, since its decisions never changed over the search range of plus and minus 7.9 mV, and that was so on the drawn core before the load fingers were merged too.
+The whole macro did not regulate with the drawn core. At 50 uA every decision pumped at tt and ss_cold (pump_duty_pct 100), and the output rose to 2.906 V and 2.838 V. At ff_hot it read 2.862 V with 82.5 mV of ripple. With the zero resistors at 8 um the tt and ss_cold figures were the same, and ff_hot read 2.843 V with 44.1 mV. The drawn core before the load fingers were merged read 2.803 V at tt, with 50.2 mV of ripple and 19% of decisions pumping. The offset bench found no trip point at all, since its decisions never changed over the search range of plus and minus 7.9 mV, and that was so on the drawn core before the load fingers were merged too.
 
 A scratch deck with the extracted core held the tap 9 mV above and then 10 mV below VREF for five periods each. At the latch instant L1 - L2 followed the input (-16 mV, then +17 mV), but L1 fell every time. With the 23 extracted capacitors from L1 and L2 to ISO, ISOB, the set and reset nodes, LT, DS1, DS2, the write nodes and VDD removed, and nothing else changed, the latch followed the input in both directions.
 
