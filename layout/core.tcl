@@ -17,6 +17,7 @@ set track_pitch 140
 set track_half 16
 set std_track_pitch 160
 set trunk_pitch 160
+set trunk_clearance 12
 set channel_margin 70
 set channel_min 400
 # MIM plates keep 1.34 um from unrelated metal3, so their vias sit 2 um out
@@ -398,7 +399,8 @@ proc cap_wiring {cell x y flip} {
 # the supplies next as a shield, and the clocks and logic farthest away.
 set matched {Y1 Y2 xcomp/G1 xcomp/G2 xcomp/L1 xcomp/L2 xloop/O1 xloop/O2 xloop/H1 xloop/H2 xloop/K1 xloop/K2}
 set clocks {PHOS PHOSB PHL PHLB ENA DEC xcomp/ISO xcomp/ISOB xcomp/EQ xcomp/EQB xcomp/PHLD
-    xcomp/PD0 xcomp/WE xcomp/SN xcomp/RN xcomp/DECB xloop/ENAB}
+    xcomp/PD0 xcomp/WE xcomp/SN xcomp/RN xcomp/DECB xloop/ENAB xcomp/LT xcomp/DS1 xcomp/DS2
+    xcomp/WS1 xcomp/WS2 xcomp/WR1 xcomp/WR2 xcomp/KS1 xcomp/KS2}
 proc net_class {net} {
     global matched clocks
     if {$net in $matched} { return 0 }
@@ -431,6 +433,34 @@ proc spaced {nets} {
         set previous $class
     }
     return $result
+}
+# A VSS shield track goes between a matched net and a clocked net of the same channel, in place
+# of the empty track where there is one. Otherwise the clocked track ends up beside one net of a
+# pair only, and its edge at the latch instant acts as a latch offset.
+proc shielded {sequence} {
+    set result {}
+    set pending {}
+    set last ""
+    foreach item $sequence {
+        lassign $item group net
+        if {$net eq "-"} {
+            lappend pending $item
+            continue
+        }
+        set class [net_class $net]
+        if {$last ne "" && [lsort -integer [list $last $class]] eq {0 3}} {
+            set spacer [lsearch -exact -index 1 $pending -]
+            if {$spacer >= 0} {
+                lset pending $spacer 1 =
+            } else {
+                set pending [linsert $pending 0 [list [lindex $result end 0] =]]
+            }
+        }
+        lappend result {*}$pending $item
+        set pending {}
+        set last $class
+    }
+    concat $result $pending
 }
 proc compare_tracks {a b} {
     foreach i {0 1 2} {
@@ -555,6 +585,7 @@ set terminals_by_row {}
 set y 0
 set row_box {}
 set row_tracks {}
+set shields {}
 set row_kind {}
 set row_index 0
 foreach row $layout_rows {
@@ -705,6 +736,16 @@ foreach row $layout_rows {
     set up [spaced [track_order $up $row_index]]
     set middle [spaced $shared]
     set down [spaced [track_order $down [expr {$row_index + 1}]]]
+    if {$kind ne "std"} {
+        set sequence {}
+        foreach group {up middle} { foreach net [set $group] { lappend sequence [list $group $net] } }
+        foreach net [lreverse $down] { lappend sequence [list down $net] }
+        set sequence [shielded $sequence]
+        foreach group {up middle down} {
+            set $group [lmap item $sequence {expr {[lindex $item 0] eq $group ? [lindex $item 1] : [continue]}}]
+        }
+        set down [lreverse $down]
+    }
     set pitch [expr {$kind eq "std" ? $std_track_pitch : $track_pitch}]
     # metal3 of the trunk vias keeps 1.34 um from the MIM plates above
     set upper_margin $channel_margin
@@ -715,17 +756,23 @@ foreach row $layout_rows {
     set tracks {}
     set i 0
     foreach net $up {
-        if {$net ne "-"} { dict set tracks up $net [expr {$top + $channel_margin + $i * $pitch}] }
+        set ytrack [expr {$top + $channel_margin + $i * $pitch}]
+        if {$net eq "="} { dict lappend shields $row_index $ytrack }
+        if {$net ni {- =}} { dict set tracks up $net $ytrack }
         incr i
     }
     foreach net $middle {
-        if {$net ne "-"} { dict set tracks both $net [expr {$top + $channel_margin + $i * $pitch}] }
+        set ytrack [expr {$top + $channel_margin + $i * $pitch}]
+        if {$net eq "="} { dict lappend shields $row_index $ytrack }
+        if {$net ni {- =}} { dict set tracks both $net $ytrack }
         incr i
     }
     set next_bottom [expr {$top + $height}]
     set i 0
     foreach net $down {
-        if {$net ne "-"} { dict set tracks down $net [expr {$next_bottom - $upper_margin - $i * $track_pitch}] }
+        set ytrack [expr {$next_bottom - $upper_margin - $i * $track_pitch}]
+        if {$net eq "="} { dict lappend shields $row_index $ytrack }
+        if {$net ni {- =}} { dict set tracks down $net $ytrack }
         incr i
     }
     dict set row_tracks $row_index $tracks
@@ -826,8 +873,8 @@ foreach net $trunk_nets {
     lappend order [list $net [expr {$y2 - $y1}]]
 }
 proc near_matched {slot y1 y2} {
-    global slot_use slot_matched
-    foreach other [list [expr {$slot - 1}] $slot [expr {$slot + 1}]] {
+    global slot_matched trunk_clearance
+    for {set other [expr {$slot - $trunk_clearance}]} {$other <= $slot + $trunk_clearance} {incr other} {
         if {![dict exists $slot_matched $other]} continue
         foreach span [dict get $slot_matched $other] {
             if {$y1 < [lindex $span 1] + 200 && [lindex $span 0] < $y2 + 200} { return 1 }
@@ -934,6 +981,23 @@ dict for {key xs} $segments {
     }
     rect $layer $x1 [expr {$ytrack - $half}] $x2 [expr {$ytrack + $half}]
 }
+# shield tracks, across both rows of their channel and onto the VSS trunk
+dict for {row_index ys} $shields {
+    lassign [dict get $row_box $row_index] x1
+    lassign [dict get $row_box [expr {$row_index + 1}]] x1_next
+    set x1 [expr {min($x1, $x1_next)}]
+    set x2 [expr {max([lindex [dict get $row_box $row_index] 2], [lindex [dict get $row_box [expr {$row_index + 1}]] 2])}]
+    set tx [dict get $trunk_x VSS]
+    foreach ytrack $ys {
+        rect metal2 [expr {min($x1, $tx - 40)}] [expr {$ytrack - $track_half}] \
+            [expr {max($x2, $tx + 40)}] [expr {$ytrack + $track_half}]
+        pad via2 $tx $ytrack 80
+        pad metal3 $tx $ytrack 100
+        pad via3 $tx $ytrack 80
+        dict lappend trunk_span VSS $ytrack
+    }
+}
+
 dict for {net ys} $trunk_span {
     set tx [dict get $trunk_x $net]
     set y1 [expr {[tcl::mathfunc::min {*}$ys] - 40}]
