@@ -32,7 +32,9 @@ TAP and VREF enter at the input switches, on the side away from the kit cells. T
 
 Each row has a channel above it. A transistor's source and drain leave upward on metal1 to a horizontal metal2 track of their net in the channel above, and its gate leaves downward to a track in the channel below (kit-cell pins leave on metal2 to metal3 tracks). A net that leaves both rows of a channel takes one track in the middle of it, unless a stub to that track would cross a stub of another such net. A net with tracks in more than one channel gets a vertical metal4 trunk, placed on a 0.8 um grid near the middle of its own terminals, and the second net of a pair takes the slot mirrored about the axis. No trunk crosses the MIM row.
 
-The matched nets (G1/G2, Y1/Y2, L1/L2, O1/O2, H1/H2, K1/K2) take the tracks nearest the devices, with an empty track after each, and the two nets of a pair take turns at the first track from one channel to the next. The supplies come next, and the clocks and logic nets farthest from the devices. Other nets leave the trunk slots beside a matched trunk empty, so both trunks of a pair see the same neighbours.
+The matched nets (G1/G2, Y1/Y2, L1/L2, O1/O2, H1/H2, K1/K2) take the tracks nearest the devices, with an empty track after each, and the two nets of a pair take turns at the first track from one channel to the next. The supplies come next, and the clocks and logic nets farthest from the devices. Where a clocked net would still sit next to a matched net, a VSS shield track takes the empty track between them. The shield runs across both rows of its channel and joins the VSS trunk. Other nets leave the trunk slots beside a matched trunk empty, so both trunks of a pair see the same neighbours, and a clocked trunk keeps 12 slots (9.6 um) from a matched trunk wherever their spans overlap. That puts the clocked trunks outside the latch rows, whose outer fingers all belong to L1.
+
+The clocked nets are the phases and their complements, ENA, DEC, ISO, ISOB, EQ, EQB, WE, the delay nodes, the set and reset nodes with their write stacks, the latch tail, the drain-switch sources and the keeper sources, since every one of them moves near the latch instant.
 
 Every port is labelled on metal in the top cell, and so is every inner net that a bench probes. The inner labels are spelled the way the flattened extraction names the net (xcomp_L1, xloop_K1), because Magic drops a label with a slash.
 
@@ -44,16 +46,16 @@ The sign-off of the core alone is `signoff run signoff/core.toml -j 1`. It ends 
 |---|---|---|---|---|
 | Input-referred noise (.noise estimate), extracted core | at most 0.8 mV | 0.261 | 0.215 | 0.308 |
 
-The wiring capacitance of the matched nets below is the sum of the extracted capacitors on each net (to every other net), read from build/extracted/core.spice after `signoff extract signoff/core.toml core`. The schematic's estimates were 4 fF on Y, 3 fF on L, 4 fF on O and H and 3 fF on G. The first column pair is the layout with 20 load fingers of 0.5 um a side on each latch node, the second the present one with six wider fingers and 10 um zero resistors.
+The wiring capacitance of the matched nets below is the sum of the extracted capacitors on each net (to every other net), read from build/extracted/core.spice after `signoff extract signoff/core.toml core`. The schematic's estimates were 4 fF on Y, 3 fF on L, 4 fF on O and H and 3 fF on G. The first column pair is the layout with 20 load fingers of 0.5 um a side on each latch node, the second the present one with six wider fingers, 10 um zero resistors and the shielded clock routing.
 
 | Net | 0.5 um fingers, side 1 (fF) | side 2 (fF) | wide fingers, side 1 (fF) | side 2 (fF) |
 |---|---|---|---|---|
-| L | 47.5 | 47.6 | 29.4 | 28.0 |
-| Y | 21.2 | 19.0 | 21.2 | 19.0 |
-| O | 26.7 | 26.4 | 26.8 | 26.5 |
-| H | 24.7 | 24.7 | 24.9 | 24.9 |
+| L | 47.5 | 47.6 | 27.3 | 26.8 |
+| Y | 21.2 | 19.0 | 21.3 | 18.9 |
+| O | 26.7 | 26.4 | 26.4 | 26.1 |
+| H | 24.7 | 24.7 | 24.6 | 24.4 |
 | K | 29.3 | 29.2 | 29.1 | 29.1 |
-| G | 14.7 | 14.7 | 14.7 | 14.7 |
+| G | 14.7 | 14.7 | 13.8 | 13.9 |
 
 | Figure (osloop bench), extracted core | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
@@ -62,4 +64,15 @@ The wiring capacitance of the matched nets below is the sum of the extracted cap
 
 These come from `signoff sim signoff/sugar_lift.toml osloop --corner CORNER -j 1`, with the core's layout given in signoff/sugar_lift.toml.
 
-The latch nodes are not wired symmetrically for the clocks. L1 couples 2.9 fF to ISO and 2.8 fF to ISOB, while L2 couples 1.2 fF to ISO and 0.1 fF to ISOB, and L2 also couples about 1.4 fF each to the set and reset nodes, which jump at the rise of PHL. Every one of these edges comes at the latch instant, outside the offset loop, so it acts as a fixed latch offset. The note on clock coupling at the latch nodes gives its effect.
+The difference between the coupling of the two nets of a pair to the clocked nets, summed over those nets, is below. The note on clocked routing past the latch nodes lists it net by net.
+
+| Pair | Before the shields (fF) | Present (fF) |
+|---|---|---|
+| L1/L2 | 10.07 | 2.50 |
+| Y1/Y2 | 0.81 | 0.72 |
+| H1/H2 | 0.05 | 0.04 |
+| K1/K2 | 0.02 | 0.02 |
+| O1/O2 | 0.04 | 0.04 |
+| G1/G2 | 0.05 | 0.02 |
+
+Most of what is left on L comes from inside the rows. L2 couples 1.58 fF to DS2 and L1 1.28 fF to DS1, with cross terms of 0.92 fF and 0.49 fF, and L2 couples 0.34 fF more than L1 to the latch tail. The diode-load order and the single latch-tail and equalizer devices set these, so the channel shields do not reach them.
