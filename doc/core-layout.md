@@ -59,7 +59,7 @@ The wiring capacitance of the matched nets below is the sum of the extracted cap
 
 | Figure (osloop bench), extracted core | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| settle_margin_ns | at least 0 | 8.15 | 3.02 | 4.82 |
+| settle_margin_ns | at least 0 | 7.47 | 4.22 | 10.86 |
 | tracking_gain | 3 to 6 | 4.10 | 4.00 | 3.66 |
 
 These come from `signoff sim signoff/sugar_lift.toml osloop --corner CORNER -j 1`, with the core's layout given in signoff/sugar_lift.toml.

@@ -10,7 +10,7 @@ The layout script now keeps every clocked or logic trunk at least 12 slots (9.6 
 
 ## Results
 
-Coupling read from build/extracted/core.spice after `signoff extract signoff/core.toml core`, summing every extracted capacitor between the two nets. The sum is over the clocked nets in the first table.
+Coupling read from build/extracted/core.spice after `signoff extract signoff/core.toml core`, summing every extracted capacitor between the two nets with a short script kept outside the project. The sum is over the clocked nets in the first table.
 
 | Clocked net | L1 before (fF) | L2 before (fF) | L1 after (fF) | L2 after (fF) |
 |---|---|---|---|---|
@@ -44,8 +44,11 @@ Coupling read from build/extracted/core.spice after `signoff extract signoff/cor
 | regulate at tt, 50 uA | vout_mean 2.906 V, pump_duty_pct 100 | vout_mean 2.825 V, ripple_mv 31.7, pump_duty_pct 33.3 |
 | regulate at ss_cold, 50 uA | pump_duty_pct 100, 2.838 V | no pump for 1.6 us, VOUT fell to 2.752 V, no regulated window |
 | regulate at ff_hot, 50 uA | 2.862 V, ripple_mv 82.5 | vout_mean 2.872 V, ripple_mv 110.6, pump_duty_pct 75 |
+| osloop at tt, settle_margin_ns and tracking_gain | 8.15, 4.10 | 7.47, 4.10 |
+| osloop at ss_cold | 3.02, 4.00 | 4.22, 4.00 |
+| osloop at ff_hot | 4.82, 3.66 | 10.86, 3.66 |
 
-The commands were `signoff sim signoff/sugar_lift.toml offset --corner tt --samples 0 -j 1` and `signoff sim signoff/sugar_lift.toml regulate --corner CORNER --at iload=50u -j 1`. The regulate figures before the fix are those of the note on clock coupling at the latch nodes, and the offset before the fix was rerun on the previous layout. `signoff run signoff/core.toml -j 1` still ends SIGNOFF PASS.
+The commands were `signoff sim signoff/sugar_lift.toml offset --corner tt --samples 0 -j 1`, `signoff sim signoff/sugar_lift.toml regulate --corner CORNER --at iload=50u -j 1` and `signoff sim signoff/sugar_lift.toml osloop --corner CORNER -j 1`. The regulate figures before the fix are those of the note on clock coupling at the latch nodes, the osloop figures before it those of the core layout document, and the offset before the fix was rerun on the previous layout. `signoff run signoff/core.toml -j 1` still ends SIGNOFF PASS.
 
 ## Still open
 
