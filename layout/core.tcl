@@ -912,8 +912,9 @@ foreach item $trunk_order {
         foreach slot [list [expr {$want + $step}] [expr {$want - $step}]] {
             if {$found ne ""} break
             if {$partner eq ""} {
-                # other nets leave the slots beside a matched trunk empty, so both
-                # trunks of a pair see the same neighbours
+                # Other nets keep trunk_clearance slots from a matched trunk, so both trunks
+                # of a pair see the same neighbours. One slot was not enough, since the outer
+                # latch fingers under a nearby clock trunk all belong to L1.
                 if {[slot_free $slot $y1 $y2] && !($keep_clear && [near_matched $slot $y1 $y2])} {
                     set found $slot
                 }

@@ -32,7 +32,7 @@ TAP and VREF enter at the input switches, on the side away from the kit cells. T
 
 Each row has a channel above it. A transistor's source and drain leave upward on metal1 to a horizontal metal2 track of their net in the channel above, and its gate leaves downward to a track in the channel below (kit-cell pins leave on metal2 to metal3 tracks). A net that leaves both rows of a channel takes one track in the middle of it, unless a stub to that track would cross a stub of another such net. A net with tracks in more than one channel gets a vertical metal4 trunk, placed on a 0.8 um grid near the middle of its own terminals, and the second net of a pair takes the slot mirrored about the axis. No trunk crosses the MIM row.
 
-The matched nets (G1/G2, Y1/Y2, L1/L2, O1/O2, H1/H2, K1/K2) take the tracks nearest the devices, with an empty track after each, and the two nets of a pair take turns at the first track from one channel to the next. The supplies come next, and the clocks and logic nets farthest from the devices. Where a clocked net would still sit next to a matched net, a VSS shield track takes the empty track between them. The shield runs across both rows of its channel and joins the VSS trunk. Other nets leave the trunk slots beside a matched trunk empty, so both trunks of a pair see the same neighbours, and a clocked trunk keeps 12 slots (9.6 um) from a matched trunk wherever their spans overlap. That puts the clocked trunks outside the latch rows, whose outer fingers all belong to L1.
+The matched nets (G1/G2, Y1/Y2, L1/L2, O1/O2, H1/H2, K1/K2) take the tracks nearest the devices, with an empty track after each, and the two nets of a pair take turns at the first track from one channel to the next. The supplies come next, and the clocks and logic nets farthest from the devices. Where a clocked net would still sit next to a matched net, a VSS shield track takes the empty track between them. The shield runs across both rows of its channel and joins the VSS trunk. Other nets keep their trunks 12 slots (9.6 um) from a matched trunk wherever their spans overlap, so both trunks of a pair see the same neighbours. That puts the clocked trunks outside the latch rows, whose outer fingers all belong to L1.
 
 The clocked nets are the phases and their complements, ENA, DEC, ISO, ISOB, EQ, EQB, WE, the delay nodes, the set and reset nodes with their write stacks, the latch tail, the drain-switch sources and the keeper sources, since every one of them moves near the latch instant.
 

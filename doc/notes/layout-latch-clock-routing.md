@@ -6,7 +6,7 @@ Most of it came from the metal4 trunks. The router kept other nets out of the sl
 
 ## Fix
 
-The layout script now keeps every clocked or logic trunk at least 12 slots (9.6 um) from a matched trunk wherever their spans overlap, which puts these trunks outside the latch rows. In each channel a VSS track is drawn between a matched net and a clocked net, in place of the empty track where there is one. It runs across both rows of the channel and joins the VSS trunk. The latch tail, the drain-switch sources, the write-stack nodes and the keeper sources now count as clocked nets, since they move at the latch instant too. No device, size or placement changed.
+The layout script now keeps every trunk that is not of a matched pair at least 12 slots (9.6 um) from a matched trunk wherever their spans overlap, which puts the clocked trunks outside the latch rows. In each channel a VSS track is drawn between a matched net and a clocked net, in place of the empty track where there is one. It runs across both rows of the channel and joins the VSS trunk. The latch tail, the drain-switch sources, the write-stack nodes and the keeper sources now count as clocked nets, since they move at the latch instant too. No device, size or placement changed.
 
 ## Results
 
