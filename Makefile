@@ -23,9 +23,9 @@ crossings: layout
 	signoff sim benches/crossings.toml pump divider phases osloop kickback \
 		--corner ss_cold_low,ff_hot_low_supply,ff_cold_high,ss_hot_low
 
-# the production trim at typical, writing trim/typical_trim.spice
-trim:
-	tclsh trim/trim.tcl write
+# the production trim at typical on the drawn core, writing trim/typical_trim.spice
+trim: layout
+	signoff sim $(CONFIG) trim --corner tt -D trim_mode=write
 
 # the whole sign-off, the drawn core's and the whole macro's
 signoff: layout

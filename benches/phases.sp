@@ -87,9 +87,9 @@ if phos_fall_s > 0 & phl_rise_s > phos_fall_s & phl_fall_s > phl_rise_s & phos_r
 end
 if chain_start_s > 0 & gap_end_s > chain_start_s & chain_end_s > gap_end_s
   let delay_cell_ns = (gap_end_s - chain_start_s) * 1e9 / 4
-  let track_line_ns = (chain_end_s - gap_end_s) * 1e9
+  let late_cells_ns = (chain_end_s - gap_end_s) * 1e9
   echo "delay_cell_ns = $&delay_cell_ns"
-  echo "track_line_ns = $&track_line_ns"
+  echo "late_cells_ns = $&late_cells_ns"
 end
 
 * enable sequence at the default tolerance

@@ -24,15 +24,15 @@ sugar-lift regulating from the pump's running state
 .param intervals={iload >= 40u ? 8 : 2}
 .param interval={13.2p*(2*vdd - 2.80)/(iload + 2u) + 10n}
 .param approach={790p*(vstart - vdecision + 8m)/(iload + 2u) - decision_at}
-.param stop={decision_at + approach + (intervals + 1)*interval}
+.param stop={decision_at + approach + (intervals + 4)*interval}
 
 * toggle counter
 * The run stops soon after the last toggle that the window can need, and stop is only the
 * fallback. A smooth logic copy of PHA and a 10 ns lag of it differ only after an edge, and
 * their difference integrated over 10 ns adds one volt to v(count) for each PHA edge, without
 * loading PHA. A capacitor's own current would ring under the trapezoidal rule and count
-* falsely. At full load the window may open one toggle later, when the decision after the
-* first toggle still pumps.
+* falsely. From 20 uA up the window may open several toggles later, when the trip point sits
+* above the preset and the first valid decisions run a short burst.
 bphase phase_level 0 v=0.5*(1 + tanh(20*(v(xdut.pha) - {vdd/2})))
 rlag phase_level phase_lag 10k
 clag phase_lag 0 1p
@@ -40,7 +40,7 @@ bcount 0 count i=1e8*abs(v(phase_level) - v(phase_lag))
 ccount count 0 1
 rcount count 0 1T
 .save v(count)
-.csparam count_stop={intervals + (iload >= 40u ? 3 : 2) - 0.1}
+.csparam count_stop={intervals + (iload >= 20u ? 6 : 2) - 0.1}
 
 * The maximum step is given apart from the print step, which would otherwise cap it at 1 ns.
 .param tmax=5n

@@ -60,15 +60,18 @@ xpha pump_x ENA VSS VSS VDD VDD PHA sky130_fd_sc_hd__and2_2 $ doubler driver 20 
 xphb pump_xn ENA VSS VSS VDD VDD PHB sky130_fd_sc_hd__and2_2 $ doubler driver 20 fF
 
 * tracking delay
-* Four cells set the non-overlap gap (clk_gap). The tracking delay after them is one poly
-* line into a delay cell, since a longer cell chain would draw about 0.7 uA a cell. The line's
-* own capacitance sets the delay, and the cell's slow input stage limits the crossing current.
+* Eleven cells give about 4.5 ns. The fourth cell's output also sets the non-overlap gap.
 xtrack1 clk_buf VSS VSS VDD VDD track1 sky130_fd_sc_hd__dlygate4sd3_1
 xtrack2 track1 VSS VSS VDD VDD track2 sky130_fd_sc_hd__dlygate4sd3_1
 xtrack3 track2 VSS VSS VDD VDD track3 sky130_fd_sc_hd__dlygate4sd3_1
 xtrack4 track3 VSS VSS VDD VDD clk_gap sky130_fd_sc_hd__dlygate4sd3_1
-xtrackr clk_gap track_rc VSS sky130_fd_pr__res_high_po w=0.35 l=630
-xtrack5 track_rc VSS VSS VDD VDD clk_late sky130_fd_sc_hd__dlygate4sd3_1
+xtrack5 clk_gap VSS VSS VDD VDD track5 sky130_fd_sc_hd__dlygate4sd3_1
+xtrack6 track5 VSS VSS VDD VDD track6 sky130_fd_sc_hd__dlygate4sd3_1
+xtrack7 track6 VSS VSS VDD VDD track7 sky130_fd_sc_hd__dlygate4sd3_1
+xtrack8 track7 VSS VSS VDD VDD track8 sky130_fd_sc_hd__dlygate4sd3_1
+xtrack9 track8 VSS VSS VDD VDD track9 sky130_fd_sc_hd__dlygate4sd3_1
+xtrack10 track9 VSS VSS VDD VDD track10 sky130_fd_sc_hd__dlygate4sd3_1
+xtrack11 track10 VSS VSS VDD VDD clk_late sky130_fd_sc_hd__dlygate4sd3_1
 
 * latch phase
 xphlnand clk_buf clk_late PHOSB VSS VSS VDD VDD phl_n sky130_fd_sc_hd__nand3_1
@@ -128,7 +131,12 @@ cw_track1 track1 VSS 2f
 cw_track2 track2 VSS 2f
 cw_track3 track3 VSS 2f
 cw_clk_gap clk_gap VSS 2f
-cw_track_rc track_rc VSS 2f
+cw_track5 track5 VSS 2f
+cw_track6 track6 VSS 2f
+cw_track7 track7 VSS 2f
+cw_track8 track8 VSS 2f
+cw_track9 track9 VSS 2f
+cw_track10 track10 VSS 2f
 cw_clk_late clk_late VSS 2f
 cw_PHOSB PHOSB VSS 5f
 cw_phl_n phl_n VSS 2f

@@ -76,7 +76,7 @@ Other targets:
 | `make plots` | draws doc/core.png from the built GDS |
 | `make regulate-all` | every operating point of the regulate bench that the sign-off runs, about an hour of CPU |
 | `make crossings` | each block's shortest bench at the four crossings of the specification's ranges (doc/notes/crossings.md), outside CI |
-| `make trim` | the production trim at typical, which writes the typical-trim code to trim/typical_trim.spice |
+| `make trim` | the production trim at typical on the drawn core, which writes the typical-trim code to trim/typical_trim.spice |
 | `make signoff` | both sign-offs, the drawn core's and the whole macro's |
 
 ## Tools

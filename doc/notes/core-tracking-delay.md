@@ -5,3 +5,5 @@ The first cut tracked for about 4.5 ns through eleven dlygate4sd3_1 cells and fi
 Note that a poly-line delay spreads more with the corner than a cell chain does. At 320 um the comparator's PHLD held the input drains isolated for about 5 ns into the offset phase at ss_cold, which cost the loop most of its settling margin there, so the line was cut to 200 um.
 
 The line's length was set against the tracking interval at ss_cold. CLK high is 25 ns and must hold the tracking interval, the latch and the set-reset latch, with DEC settled more than 10 ns before CLK falls.
+
+The phase generator's line was later taken out again, because it broke the whole macro's decisions (see the note Phase generator: the poly-line tracking delay broke the whole macro). The comparator's 200 um line for PHLD stays.
