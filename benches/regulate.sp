@@ -7,11 +7,13 @@ sugar-lift regulating from the pump's running state
 * start state
 * The first valid decision comes 470 ns after EN. By then VOUT has drooped at the load plus
 * the divider's 2 uA, and it must still sit above the trip point, or a start-up burst runs.
-* At tt the trip point wanders from 2.7985 to 2.8002 V with the comparator's history, and each
-* code above 8 lowers it by 18 mV. The droop is taken on the low-capacitance output (640 pF),
-* so other corners only start higher.
+* At the typical-trim code the drawn core trips between about 2.775 and 2.795 V over the
+* corners, so the preset aims at the top of that span. The trim procedure's first run at code 8
+* may start below an untrimmed trip point, and the short burst that follows is allowed for in
+* the run length. The droop is taken on the low-capacitance output (640 pF), so other corners
+* only start higher.
 .param decision_at={enable_at + 470n}
-.param vdecision={2.803 - 18m*(trim_code - 8)}
+.param vdecision=2.795
 .param vstart={vdecision + (iload + 2u)*decision_at/640p}
 .include benches/running.spice
 
@@ -19,11 +21,11 @@ sugar-lift regulating from the pump's running state
 * The window opens at the toggle after the first one and holds eight pump intervals at full
 * load, two below it. An interval is the droop after one toggle of 12 pF with cap high, with
 * a little added for the decision grid. Before the first toggle the output must fall to a trip
-* point up to 8 mV below vdecision, and with cap high (790 pF) it starts that fall higher and
+* point up to 25 mV below vdecision, and with cap high (790 pF) it starts that fall higher and
 * falls slower.
 .param intervals={iload >= 40u ? 8 : 2}
 .param interval={13.2p*(2*vdd - 2.80)/(iload + 2u) + 10n}
-.param approach={790p*(vstart - vdecision + 8m)/(iload + 2u) - decision_at}
+.param approach={790p*(vstart - vdecision + 25m)/(iload + 2u) - decision_at}
 .param stop={decision_at + approach + (intervals + 4)*interval}
 
 * toggle counter

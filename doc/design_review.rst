@@ -145,20 +145,20 @@ The first cut was read as netlists and waveforms against the specification and t
      - The aux amplifier had res_high_po loads, no common-mode feedback and a 9.6 uA tail, unlike the specified circuit.
      - PMOS current-source loads with their gates on the midpoint of two res_high_po resistors across the outputs, a sink on the midpoint that lifts the outputs for the hold switches, and a 7.2 uA tail. The outputs are shorted outside the offset phase.
      - ``signoff sim signoff/sugar_lift.toml cmloop --corner CORNER`` (cm_enable_settle, at most 400 ns, every corner)
-     - @V1@
+     - cm_enable_settle 586 / 308 / 588 ns (tt / ss_cold / ff_hot) against 400 ns, open; settling and tracking rows met (V7)
    * - V2
      - The offset after cancellation was 2.3 mV sigma, and the latch fired at about 60% of the front end's gain.
-     - The budget measured by threshold-shift runs (core-offset-budget.md), tracking lengthened by a poly-line stage, diode keepers on the input drains, fewer and wider latch-node load fingers.
+     - The budget measured by threshold-shift runs (core-offset-budget.md), diode keepers on the input drains, fewer and wider latch-node load fingers. A poly-line tracking stage was tried and taken out again (P2).
      - ``signoff sim signoff/sugar_lift.toml offset --corner tt`` (offset_sigma, 30 seeds)
-     - @V2@
+     - open: on the drawn core 7 of 30 seeds lie beyond the search's 7.9 mV (core-offset-residual.md, three attempts); 1.67 mV on the schematic with the longer tracking
    * - V3
      - The no-load supply current was 50.2 uA against 45 uA.
-     - Aux tail cut, two delay chains replaced by poly-line stages, the enable sequence's registers clock-gated once settled.
+     - Aux tail cut, the comparator's four-cell delayed latch phase replaced by a poly-line stage, the enable sequence's registers clock-gated once settled.
      - regulate at no load (idd_noload), osloop core_idd_ua
      - @V3@
    * - V4
      - At 50 uA the regulate run drooped 35 to 50 mV in the enable wait, ran a start-up burst, overshot to 2.837 V at ff_hot, and its window held four toggles. The 22 mV first toggle had no known cause.
-     - The preset allows for the wait's droop, so the first valid decision finds VOUT 3 mV above the trip point, and the pump's floating nodes start where a running pump leaves them. The 22 mV first toggle was the bench's start state (both flying nodes at 2.25 V). The window excludes the first toggle and holds at least eight intervals at full load, and the reenable rows run at 5 and 50 uA.
+     - The preset allows for the wait's droop and aims just above the trimmed part's trip point, and the pump's floating nodes start where a running pump leaves them. The 22 mV first toggle was the bench's start state (both flying nodes at 2.25 V). The window excludes the first toggle and holds at least eight intervals at full load, and the reenable rows run at 5 and 50 uA.
      - regulate (regulate_window, at least 8 intervals at 50 uA), reenable at both loads, tests/window.test.tcl (a doubled first toggle leaves every figure unchanged)
      - first toggle 10.7 mV against 10.6 to 11.0 mV later (was 21.2 mV), no burst at any corner
    * - V5
@@ -170,12 +170,12 @@ The first cut was read as netlists and waveforms against the specification and t
      - The crossings had been run for the pump only.
      - Every block's shortest bench at four crossings, outside CI (benches/crossings.toml, ``make crossings``).
      - crossings.md
-     - @V6@
+     - doubler and divider hold every row at every crossing; the phase generator and core ran on the rebuilt loop with the poly-line delay, which missed offset_settle there (-20.7 to -61.1 ns) and is no longer the design, so the core's crossings stand open
    * - V7
      - The settling margin was 1.49 ns at ss_cold before the wiring was drawn.
      - A first placement was extracted early (L 85 fF, Y 38 fF a side), the routing tidied, then the latch-node load fingers merged into fewer wider devices.
      - osloop on the extracted core (offset_settle, every corner)
-     - @V7@
+     - settle_margin_ns 9.70 / 10.01 / 12.59 (tt / ss_cold / ff_hot), extracted
    * - P1
      - Longer tracking alone leaves about 1.65 mV.
      - The budget carries each measured term. The latch pair and the cross-coupled PMOS are the largest left.
@@ -183,9 +183,9 @@ The first cut was read as netlists and waveforms against the specification and t
      - latch pair 0.75 mV, cross-coupled PMOS 0.76 mV, aux pair 0.57 mV (schematic, tt)
    * - P2
      - A 10 ns tracking delay from 19 more delay cells would add about 13 uA.
-     - One res_high_po line (630 um) into one delay cell after the four gap cells. The comparator's own delayed latch phase uses a 200 um line into one cell in place of four.
-     - ``signoff sim signoff/sugar_lift.toml phases --corner CORNER`` (tracking_ns, sequence_errors)
-     - tracking 7.98 / 10.94 / 5.73 ns (tt / ss_cold / ff_hot, schematic), sequence_errors 0
+     - Open. One res_high_po line (630 um) into one delay cell after the four gap cells gave the tracking interval, but its far end never settled, the latch phase went soft and the whole macro stopped regulating, so the eleven-cell chain is back (phasegen-tracking-line.md). The comparator's delayed latch phase keeps a 200 um line into one cell in place of four.
+     - ``signoff sim signoff/sugar_lift.toml phases --corner CORNER`` (tracking_ns), regulate
+     - with the line, tracking 7.98 / 10.94 / 5.73 ns (tt / ss_cold / ff_hot, schematic) and VOUT at 2.91 V at tt and 50 uA; with the chain, about 4.5 ns
    * - P3
      - From the regulated state the no-load run still needs about 250 periods, and a window that opens on the preset toggle would let the preset move ripple and duty.
      - The window excludes the first toggle, and the per-period cost was measured with ngspice's counts.
@@ -195,7 +195,7 @@ The first cut was read as netlists and waveforms against the specification and t
      - The extracted wiring adds 10 to 20 fF to each latch node, which would turn the 1.5 ns margin negative.
      - First placement extracted before the routing was finished, long differential runs spaced with an empty track after each matched net, latch-node fingers merged.
      - layout-latch-node-wiring.md, osloop on the extracted core
-     - @P4@
+     - L 27.3 / 26.8 fF, Y 21.3 / 18.9 fF, O 26.4 / 26.1 fF, H 24.6 / 24.4 fF a side (core-layout.md), the clocked couplings on L1 and L2 evened to 2.5 fF in all
    * - P5
      - Benches that probe extracted names fail on the schematic, and under a layout fault an unlabelled inner net voids the bench.
      - Benches probe schematic names, which signoff maps, and every probed inner net is labelled in the core's top cell, spelled as the flattened extraction names it (xcomp_L1, xloop_K1).
@@ -205,17 +205,17 @@ The first cut was read as netlists and waveforms against the specification and t
      - With the extracted wiring the rebuilt loop did not settle within the offset phase (settle_margin_ns -67.8 / -108.8 / -22.7 at tt / ss_cold / ff_hot), its held correction overshooting by 16 to 40%.
      - Latch-node capacitance cut at its source (fewer, wider load fingers) and the loop re-sized on the extracted core.
      - osloop on the extracted core
-     - @C1@
+     - settle_margin_ns 9.70 / 10.01 / 12.59, tracking_gain 4.10 / 4.00 / 3.66, extracted
    * - C2
      - The latch fired at about 55% of the front end's gain, because the slow tracking node ate the longer tracking interval.
-     - As C1, which shortens the tracking node's time constant.
+     - Open. Merging the load fingers shortened the tracking node's time constant, but the tracking interval is back to about 4.5 ns (P2).
      - offset
-     - @C2@
+     - offset_sigma not measured on the drawn core (V2)
    * - C3
      - The loop and bias took 13.1 uA at tt, and the core 28.5 uA against the 16 uA budget.
      - Open. Settling at ss_cold needed the 7.2 uA aux tail and the 2.4 uA sink.
      - osloop core_idd_ua, regulate at no load
-     - @C3@
+     - core_idd_ua 38.3 / 29.5 / 48.9 (tt / ss_cold / ff_hot), extracted, open
    * - C4
      - The aux outputs sat at 0.81 V at ss_cold, leaving 0.11 V of overdrive on the hold PMOS.
      - Larger sink on the common-mode midpoint, LVT hold PMOS.
@@ -224,5 +224,5 @@ The first cut was read as netlists and waveforms against the specification and t
    * - C5
      - With EN low a DC path ran from VDD through the load-off switch, a feedback resistor, a hold switch and its zero resistor into the clearing switch, 16.6 uA on the core at tt.
      - The hold capacitors are equalized while ENA is low instead of cleared to VSS, so no path remains.
-     - @C5run@
-     - @C5@
+     - a scratch EN-low deck at tt built from the osloop run folder, outside the project
+     - 19.8 uA before, 0.005 uA after, with the clock stopped
