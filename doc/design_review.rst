@@ -155,7 +155,7 @@ The first cut was read as netlists and waveforms against the specification and t
      - The no-load supply current was 50.2 uA against 45 uA.
      - Aux tail cut, the comparator's four-cell delayed latch phase replaced by a poly-line stage, the enable sequence's registers clock-gated once settled.
      - regulate at no load (idd_noload), osloop core_idd_ua
-     - @V3@
+     - idd_ua 58.6 at tt and no load, open: the drawn core takes 38.3 uA, the phase generator's gating saved 1.3 to 2.2 uA
    * - V4
      - At 50 uA the regulate run drooped 35 to 50 mV in the enable wait, ran a start-up burst, overshot to 2.837 V at ff_hot, and its window held four toggles. The 22 mV first toggle had no known cause.
      - The preset allows for the wait's droop and aims just above the trimmed part's trip point, and the pump's floating nodes start where a running pump leaves them. The 22 mV first toggle was the bench's start state (both flying nodes at 2.25 V). The window excludes the first toggle and holds at least eight intervals at full load, and the reenable rows run at 5 and 50 uA.
@@ -165,7 +165,7 @@ The first cut was read as netlists and waveforms against the specification and t
      - The no-load regulate run took 24.5 CPU minutes and set CI's wall time.
      - Costs measured with ngspice's counts (whole-macro-cost.md): the phase generator sets 94% of the iterations. The maximum step is set apart from the print step, runs start from the running state and stop after the last toggle that the window needs. Tolerances are unchanged.
      - CPU time of every whole-macro run, closing note of this work
-     - no-load run 19.6 CPU minutes, still over 10 (open)
+     - no-load run 12.1 CPU minutes (was 24.5), still over 10, and .ci/run 23 min 39 s on 8 cores (open)
    * - V6
      - The crossings had been run for the pump only.
      - Every block's shortest bench at four crossings, outside CI (benches/crossings.toml, ``make crossings``).

@@ -59,10 +59,10 @@ The wiring capacitance of the matched nets below is the sum of the extracted cap
 
 | Figure (osloop bench), extracted core | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| settle_margin_ns | at least 0 | 7.47 | 4.22 | 10.86 |
+| settle_margin_ns | at least 0 | 9.70 | 10.01 | 12.59 |
 | tracking_gain | 3 to 6 | 4.10 | 4.00 | 3.66 |
 
-These come from `signoff sim signoff/sugar_lift.toml osloop --corner CORNER -j 1`, with the core's layout given in signoff/sugar_lift.toml.
+These come from the whole sign-off, `signoff run signoff/sugar_lift.toml`, with the core's layout given in signoff/sugar_lift.toml and the eleven-cell tracking chain in the phase generator. With the poly-line tracking delay that was tried before it, the same layout gave 7.47, 4.22 and 10.86 ns.
 
 The difference between the coupling of the two nets of a pair to the clocked nets, summed over those nets, is below. The note on clocked routing past the latch nodes lists it net by net.
 
