@@ -1,6 +1,6 @@
 # Production trim against ngspice, as a tester runs it
 #   tclsh trim/trim.tcl check   print the trim figures, fail if the code moved
-#   tclsh trim/trim.tcl write   write the typical-trim code include
+#   tclsh trim/trim.tcl write   write the typical-trim code include (make trim)
 set here [file dirname [info script]]
 source [file join $here procedure.tcl]
 source [file join $here ngspice.tcl]
@@ -11,6 +11,11 @@ if {[catch {
     set mode [lindex $argv 0]
     if {[llength $argv] != 1 || $mode ni {check write}} {
         error "usage: tclsh trim/trim.tcl check|write"
+    }
+    # The include must come from the drawn core, which only the sign-off's netlist holds,
+    # and the schematic trips at another code.
+    if {$mode eq "write" && ![info exists ::env(SIGNOFF_NETLIST)]} {
+        error "write runs through the sign-off's netlist: use make trim"
     }
     if {[info exists ::env(SIGNOFF_DIR)]} {
         set folder $::env(SIGNOFF_DIR)
