@@ -7,3 +7,7 @@ The preset now allows for that droop. The deck computes the start level so that 
 At tt and 50 uA the first valid decision now finds VOUT at 2.808 V and reads high, the first toggle follows two periods later, and no burst runs. The reenable bench uses the same start state with VOUT at 2.80 V, and runs at the load that the sign-off sets, so a re-enable at 50 uA, which does droop into a burst, is covered too.
 
 Shown by `signoff sim signoff/sugar_lift.toml regulate --corner tt --at iload=50u,5u` on the old deck and `signoff sim signoff/sugar_lift.toml regulate --corner tt --at iload=50u` on the new one, with the decision levels read from the records.
+
+## The preset on the drawn core
+
+With the drawn core the preset missed again, the other way round. The preset had assumed that the part trips at 2.803 V at code 8 and 18 mV lower for each higher code, but the drawn core trips about 27 mV high at code 8, and at the new typical-trim code of 10 it trips between about 2.775 and 2.795 V. So at 5 uA and at no load the first valid decisions read low, a short burst ran, the four toggles that the run allows were spent on it, and the window held no interval (tt and ss_cold at 5 uA, tt at no load, in `signoff run signoff/sugar_lift.toml`). The preset now aims at 2.795 V at the typical-trim code, the run allows six extra toggles from 20 uA up for the trim procedure's untrimmed first run, and the fallback stop allows a trip point up to 25 mV under the preset. Every regulate point then measured in the CI run.
