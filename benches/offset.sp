@@ -13,13 +13,16 @@ xeninv ENIN VSS VSS VDD VDD EN sky130_fd_sc_hd__inv_2
 vrefsrc VREFSRC 0 {vref}
 rref VREFSRC VREF 5k
 
-* binary search on the tap: after each decision the tap network steps toward the trip point,
-* by 4 mV at first and by half as much every period, which covers +-7.9 mV in six decisions.
+* search on the tap: after each decision the tap network steps toward the trip point, by 8 mV
+* at first and by 0.55 of the last step every period, which covers +-17 mV in seven steps.
+* The steps shrink slower than halving because the kickback left on TAP (30 kOhm and 1.75 pF,
+* about 50 ns) shifts each reading by a few tenths of a millivolt, and a halving search then
+* cannot come back across the trip point.
 * Every node of the network moves with the search, so the tap follows at once and the core
 * still sees 30 kOhm and 1.75 pF.
 vwin WIN 0 PULSE(0 1 277n 0.1n 0.1n 3.8n 50n)
 cint SEARCH 0 1n
-bint 0 SEARCH I = 1e-9 / 4e-9 * v(win) * (v(dec) > {vdd / 2} ? 1 : -1) * 4e-3 * exp(-0.693147 * max(time - 277e-9, 0) / 50e-9)
+bint 0 SEARCH I = 1e-9 / 4e-9 * v(win) * (v(dec) > {vdd / 2} ? 1 : -1) * 8e-3 * exp(-0.597837 * max(time - 277e-9, 0) / 50e-9)
 btapsrc TAPSRC 0 V = {vref} + v(search)
 rtap TAPSRC TAP 30k
 btop VTOP 0 V = 2.8 + v(search)
@@ -36,7 +39,7 @@ cphb PHB VSS 20f
 save v(dec) v(phos) v(tap) v(vref) v(vdd) v(ena)
 * The latch resolves in well under a nanosecond, so the step is held to 0.1 ns. At the
 * default 1 ns the decisions near the trip point followed the time step, not the circuit.
-tran 0.1n 522n 0 0.1n
+tran 0.1n 622n 0 0.1n
 set wr_singlescale
 set wr_vecnames
 wrdata offset.txt v(dec) v(phos) v(tap) v(vref) v(vdd) v(ena)
