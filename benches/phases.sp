@@ -36,10 +36,11 @@ set num_threads=1
 save v(vdd) v(en) v(ena) v(pha) v(phb) v(phos) v(phosb) v(phl) v(phlb) v(xdut.clk_buf) v(xdut.clk_gap) v(xdut.clk_late)
 + v(xdut.clk_n) v(xdut.wait_done_n) v(xdut.flag_n)
 
-* phase timing over the first period
-* The delay chain reads about 5% long at the default reltol, so this short run is tightened.
+* phase timing over one period, the sixth after ENA rises
+* The tracking ramp's bias is off until ENA, so the period is taken once it has settled. The
+* delay cells read about 5% long at the default reltol, so this run is tightened.
 option reltol=1e-4
-tran 1n 80n
+tran 1n 480n
 let half = v(vdd)[0] / 2
 let phos_fall_s = -1
 let phl_rise_s = -1
@@ -53,18 +54,18 @@ let phlb_rise_s = -1
 let chain_start_s = -1
 let gap_end_s = -1
 let chain_end_s = -1
-meas tran phos_fall_s when v(phos)=$&half fall=1
-meas tran phl_rise_s when v(phl)=$&half rise=1
-meas tran phl_fall_s when v(phl)=$&half fall=1
-meas tran phos_rise_s when v(phos)=$&half rise=1
-meas tran phos_end_s when v(phos)=$&half fall=2
-meas tran phosb_rise_s when v(phosb)=$&half rise=1
-meas tran phosb_fall_s when v(phosb)=$&half fall=1
-meas tran phlb_fall_s when v(phlb)=$&half fall=1
-meas tran phlb_rise_s when v(phlb)=$&half rise=1
-meas tran chain_start_s when v(xdut.clk_buf)=$&half rise=1
-meas tran gap_end_s when v(xdut.clk_gap)=$&half rise=1
-meas tran chain_end_s when v(xdut.clk_late)=$&half rise=1
+meas tran phos_fall_s when v(phos)=$&half fall=1 td=420n
+meas tran phl_rise_s when v(phl)=$&half rise=1 td=420n
+meas tran phl_fall_s when v(phl)=$&half fall=1 td=420n
+meas tran phos_rise_s when v(phos)=$&half rise=1 td=420n
+meas tran phos_end_s when v(phos)=$&half fall=2 td=420n
+meas tran phosb_rise_s when v(phosb)=$&half rise=1 td=420n
+meas tran phosb_fall_s when v(phosb)=$&half fall=1 td=420n
+meas tran phlb_fall_s when v(phlb)=$&half fall=1 td=420n
+meas tran phlb_rise_s when v(phlb)=$&half rise=1 td=420n
+meas tran chain_start_s when v(xdut.clk_buf)=$&half rise=1 td=420n
+meas tran gap_end_s when v(xdut.clk_gap)=$&half rise=1 td=420n
+meas tran chain_end_s when v(xdut.clk_late)=$&half rise=1 td=420n
 if phos_fall_s > 0 & phl_rise_s > phos_fall_s & phl_fall_s > phl_rise_s & phos_rise_s > phl_fall_s & phos_end_s > phos_rise_s
   let offset_phase_ns = (phos_end_s - phos_rise_s) * 1e9
   let tracking_ns = (phl_rise_s - phos_fall_s) * 1e9
@@ -87,9 +88,9 @@ if phos_fall_s > 0 & phl_rise_s > phos_fall_s & phl_fall_s > phl_rise_s & phos_r
 end
 if chain_start_s > 0 & gap_end_s > chain_start_s & chain_end_s > gap_end_s
   let delay_cell_ns = (gap_end_s - chain_start_s) * 1e9 / 4
-  let late_cells_ns = (chain_end_s - gap_end_s) * 1e9
+  let ramp_stage_ns = (chain_end_s - gap_end_s) * 1e9
   echo "delay_cell_ns = $&delay_cell_ns"
-  echo "late_cells_ns = $&late_cells_ns"
+  echo "ramp_stage_ns = $&ramp_stage_ns"
 end
 
 * enable sequence at the default tolerance

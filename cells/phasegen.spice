@@ -60,18 +60,44 @@ xpha pump_x ENA VSS VSS VDD VDD PHA sky130_fd_sc_hd__and2_2 $ doubler driver 20 
 xphb pump_xn ENA VSS VSS VDD VDD PHB sky130_fd_sc_hd__and2_2 $ doubler driver 20 fF
 
 * tracking delay
-* Eleven cells give about 4.5 ns. The fourth cell's output also sets the non-overlap gap.
+* Four cells set the non-overlap gap (clk_gap), and one current-starved ramp sets the rest. The
+* ramp node is held at VDD while clk_gap is low and discharged by a mirrored bias current once
+* it rises, so its charge per period is fixed by the node's capacitance, not by the delay.
 xtrack1 clk_buf VSS VSS VDD VDD track1 sky130_fd_sc_hd__dlygate4sd3_1
 xtrack2 track1 VSS VSS VDD VDD track2 sky130_fd_sc_hd__dlygate4sd3_1
 xtrack3 track2 VSS VSS VDD VDD track3 sky130_fd_sc_hd__dlygate4sd3_1
 xtrack4 track3 VSS VSS VDD VDD clk_gap sky130_fd_sc_hd__dlygate4sd3_1
-xtrack5 clk_gap VSS VSS VDD VDD track5 sky130_fd_sc_hd__dlygate4sd3_1
-xtrack6 track5 VSS VSS VDD VDD track6 sky130_fd_sc_hd__dlygate4sd3_1
-xtrack7 track6 VSS VSS VDD VDD track7 sky130_fd_sc_hd__dlygate4sd3_1
-xtrack8 track7 VSS VSS VDD VDD track8 sky130_fd_sc_hd__dlygate4sd3_1
-xtrack9 track8 VSS VSS VDD VDD track9 sky130_fd_sc_hd__dlygate4sd3_1
-xtrack10 track9 VSS VSS VDD VDD track10 sky130_fd_sc_hd__dlygate4sd3_1
-xtrack11 track10 VSS VSS VDD VDD clk_late sky130_fd_sc_hd__dlygate4sd3_1
+
+* ramp bias, off while ENA is low
+* Same topology as the core's bias, so the ramp current follows it over the corners.
+xrampeninv ENA VSS VSS VDD VDD ramp_enable_n sky130_fd_sc_hd__inv_1
+xmrampen ramp_top ramp_enable_n VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xrramp0 ramp_top ramp_r1 VSS sky130_fd_pr__res_high_po w=0.35 l=400 $ 3.2 MOhm in all, 0.37 uA at tt
+xrramp1 ramp_r1 ramp_r2 VSS sky130_fd_pr__res_high_po w=0.35 l=400
+xrramp2 ramp_r2 ramp_r3 VSS sky130_fd_pr__res_high_po w=0.35 l=400
+xrramp3 ramp_r3 ramp_r4 VSS sky130_fd_pr__res_high_po w=0.35 l=400
+xrramp4 ramp_r4 ramp_r5 VSS sky130_fd_pr__res_high_po w=0.35 l=400
+xrramp5 ramp_r5 ramp_r6 VSS sky130_fd_pr__res_high_po w=0.35 l=400
+xrramp6 ramp_r6 ramp_r7 VSS sky130_fd_pr__res_high_po w=0.35 l=400
+xrramp7 ramp_r7 ramp_bias VSS sky130_fd_pr__res_high_po w=0.35 l=400
+xmrampd ramp_bias ramp_bias VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmrampoff ramp_bias ramp_enable_n VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* ramp, held at VDD while disabled
+xmrampset ramp clk_gap VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmramphold ramp ENA VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmrampsw ramp clk_gap ramp_sink VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmrampsrc ramp_sink ramp_bias VSS VSS sky130_fd_pr__nfet_01v8 w=3.5 l=1 ad=1.015 as=1.015 pd=7.58 ps=7.58 $ 3.5 times the bias, sets the delay
+xmrampcap VSS ramp VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ about 4 fF beside the gate load
+* The NOR's four stacked PMOS put its threshold near the NMOS threshold, so the ramp swings
+* about VDD - VT on a current that is also set by VDD - VT. That cancels most of the supply
+* and process spread, which an inverter at VDD/2 would leave in (1.8 times from ff_hot to ss_cold).
+xramptrip ramp ramp ramp ramp VSS VSS VDD VDD ramp_trip sky130_fd_sc_hd__nor4_1
+xlateinv ramp_trip VSS VSS VDD VDD clk_late_n sky130_fd_sc_hd__inv_1
+xlatebuf clk_late_n VSS VSS VDD VDD clk_late sky130_fd_sc_hd__inv_1
+* Once clk_late rises, this pulls the ramp to VSS, which ends the NOR's crossing current and
+* sharpens its edge.
+xmrampfb ramp_sink clk_late VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * latch phase
 xphlnand clk_buf clk_late PHOSB VSS VSS VDD VDD phl_n sky130_fd_sc_hd__nand3_1
@@ -131,12 +157,12 @@ cw_track1 track1 VSS 2f
 cw_track2 track2 VSS 2f
 cw_track3 track3 VSS 2f
 cw_clk_gap clk_gap VSS 2f
-cw_track5 track5 VSS 2f
-cw_track6 track6 VSS 2f
-cw_track7 track7 VSS 2f
-cw_track8 track8 VSS 2f
-cw_track9 track9 VSS 2f
-cw_track10 track10 VSS 2f
+cw_ramp_enable_n ramp_enable_n VSS 2f
+cw_ramp_bias ramp_bias VSS 2f
+cw_ramp ramp VSS 2f
+cw_ramp_sink ramp_sink VSS 2f
+cw_ramp_trip ramp_trip VSS 2f
+cw_clk_late_n clk_late_n VSS 2f
 cw_clk_late clk_late VSS 2f
 cw_PHOSB PHOSB VSS 5f
 cw_phl_n phl_n VSS 2f
