@@ -6,7 +6,8 @@ sugar-lift from enable at code 8 and 25 uA
 * The post script needs two pump intervals after the start-up limit, 5 us after EN, and at
 * 25 uA an interval is about 0.35 us at tt.
 .ic v(vout)=0
-.param tmax=5n
+* step held for the latch, as in the regulate bench
+.param tmax=0.5n
 .tran 1n 6.6u 0 {tmax}
 .control
 run

@@ -34,6 +34,7 @@ cena ena 0 20f
 .control
 set num_threads=1
 save v(vdd) v(en) v(ena) v(pha) v(phb) v(phos) v(phosb) v(phl) v(phlb) v(xdut.clk_buf) v(xdut.clk_gap) v(xdut.clk_late)
++ v(xdut.ramp)
 + v(xdut.clk_n) v(xdut.wait_done_n) v(xdut.flag_n)
 
 * phase timing over one period, the sixth after ENA rises
@@ -91,6 +92,21 @@ if chain_start_s > 0 & gap_end_s > chain_start_s & chain_end_s > gap_end_s
   let ramp_stage_ns = (chain_end_s - gap_end_s) * 1e9
   echo "delay_cell_ns = $&delay_cell_ns"
   echo "ramp_stage_ns = $&ramp_stage_ns"
+end
+
+* tracking ramp at its rails, low when PHL falls and high again when the next period starts
+if phl_fall_s > 0 & phos_end_s > phl_fall_s
+  let ramp_low = -1
+  let ramp_high = -1
+  meas tran ramp_low find v(xdut.ramp) at=$&phl_fall_s
+  meas tran ramp_high find v(xdut.ramp) at=$&phos_end_s
+  if ramp_low > -1 & ramp_high > -1
+    let ramp_rail_mv = 1000 * abs(ramp_low)
+    if abs(v(vdd)[0] - ramp_high) > abs(ramp_low)
+      let ramp_rail_mv = 1000 * abs(v(vdd)[0] - ramp_high)
+    end
+    echo "ramp_rail_mv = $&ramp_rail_mv"
+  end
 end
 
 * enable sequence at the default tolerance

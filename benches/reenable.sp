@@ -11,7 +11,8 @@ sugar-lift re-enabled with the output still charged
 * the figure.
 .param vstart=2.80
 .include benches/running.spice
-.param tmax=5n
+* step held for the latch, as in the regulate bench
+.param tmax=0.5n
 .tran 1n 4u 0 {tmax}
 
 .control

@@ -44,8 +44,9 @@ rcount count 0 1T
 .save v(count)
 .csparam count_stop={intervals + (iload >= 20u ? 6 : 2) - 0.1}
 
-* The maximum step is given apart from the print step, which would otherwise cap it at 1 ns.
-.param tmax=5n
+* The step is held to 0.5 ns, because the latch resolves within one longer step and its
+* decision then follows where the steps fall. Nothing in the tracking ramp limits the step.
+.param tmax=0.5n
 .tran 1n {stop} 0 {tmax}
 .control
 stop when v(count) > $&count_stop

@@ -7,7 +7,8 @@ sugar-lift start-up from 0 V at the typical-trim code
 * The post script takes the final mean from a regulated window after the
 * start-up limit, so the run goes 1 us past it.
 .ic v(vout)=0
-.param tmax=5n
+* step held for the latch, as in the regulate bench
+.param tmax=0.5n
 .tran 1n 6.1u 0 {tmax}
 .control
 run
