@@ -91,7 +91,7 @@ xmrampsrc ramp_sink ramp_bias VSS VSS sky130_fd_pr__nfet_01v8 w=3.5 l=1 ad=1.015
 xmrampcap VSS ramp VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ about 4 fF beside the gate load
 * The NOR's four stacked PMOS put its threshold near the NMOS threshold, so the ramp swings
 * about VDD - VT on a current that is also set by VDD - VT. That cancels most of the supply
-* and process spread, which an inverter at VDD/2 would leave in (1.8 times from ff_hot to ss_cold).
+* and process spread, which an inverter at VDD/2 would leave in.
 xramptrip ramp ramp ramp ramp VSS VSS VDD VDD ramp_trip sky130_fd_sc_hd__nor4_1
 xlateinv ramp_trip VSS VSS VDD VDD clk_late_n sky130_fd_sc_hd__inv_1
 xlatebuf clk_late_n VSS VSS VDD VDD clk_late sky130_fd_sc_hd__inv_1

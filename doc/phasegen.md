@@ -1,6 +1,6 @@
 # Phase generator
 
-The phase generator (cells/phasegen.spice) is built from sky130_fd_sc_hd cells only. It makes the comparator's offset and latch phases from CLK, runs the enable sequence, and turns the comparator's decision into pump toggles on PHA and PHB. The netlist is kept as a synthesis tool would write it (flip-flops, clock gates, gates and delay cells), so it can be replaced by the OpenROAD flow's netlist later without changing its ports or its behaviour.
+The phase generator (cells/phasegen.spice) is built from sky130_fd_sc_hd cells and one small analog stage, the tracking ramp. It makes the comparator's offset and latch phases from CLK, runs the enable sequence, and turns the comparator's decision into pump toggles on PHA and PHB. The logic is kept as a synthesis tool would write it (flip-flops, clock gates, gates and delay cells), so it can be replaced by the OpenROAD flow's netlist later without changing its ports or its behaviour. The ramp stays a hand-written stage beside it.
 
 ## Ports
 
@@ -17,19 +17,56 @@ The phase generator (cells/phasegen.spice) is built from sky130_fd_sc_hd cells o
 
 ## Phases
 
-CLK is buffered once (clk_buf) and drives an eleven-cell chain of dlygate4sd3_1. PHL is the AND of CLK, the chain's output (clk_late) and PHOSB, so it rises one chain delay after CLK rises and falls with CLK. PHOS is the NOR of CLK, PHL and the fourth cell's output (clk_gap), so it falls with the CLK rise and rises about 2 ns after the CLK fall at tt, once PHL has fallen. Each phase is also gated by the other's output (PHOSB into the latch-phase gate, PHL into the offset-phase gate), as a backstop to the delay cells. Each complement is taken from the same gate output as its phase, one stage apart.
+CLK is buffered once (clk_buf) and drives four dlygate4sd3_1 cells, whose output is clk_gap, and then the tracking ramp, whose output is clk_late. PHL is the AND of CLK, clk_late and PHOSB, so it rises one tracking delay after CLK rises and falls with CLK. PHOS is the NOR of CLK, PHL and clk_gap, so it falls with the CLK rise and rises about 2 ns after the CLK fall at tt, once PHL has fallen. Each phase is also gated by the other's output (PHOSB into the latch-phase gate, PHL into the offset-phase gate), as a backstop to the delays. Each complement is taken from the same gate output as its phase, one stage apart.
 
-The figures below come from the first period of benches/phases.sp, run at reltol=1e-4 (see the note The delay chain's timing depends on reltol). All crossings are at VDD/2.
+The figures below come from the sixth period after ENA rises in benches/phases.sp, run at reltol=1e-4 (see the note The delay chain's timing depends on reltol). All crossings are at VDD/2. The latch phase is PHL high, from the end of tracking to the CLK fall.
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
 | offset_phase_ns (PHOS high) | 23.01 | 22.75 | 23.59 |
-| tracking_ns (PHOS fall to PHL rise) | 4.51 | 3.75 | 3.29 |
+| tracking_ns (PHOS fall to PHL rise) | 8.18 | 9.80 | 8.43 |
+| latch phase (PHL high), ns | 16.80 | 15.22 | 16.56 |
 | gap_ns (smallest non-overlap) | 2.01 | 2.23 | 1.43 |
 | pair_skew_ns (a phase against its complement) | 0.07 | 0.13 | 0.06 |
-| delay_cell_ns (one dlygate4sd3_1 in the chain) | 0.404 | 0.330 | 0.294 |
+| delay_cell_ns (one dlygate4sd3_1 of the gap) | 0.405 | 0.330 | 0.295 |
+| ramp_stage_ns (clk_gap rise to clk_late rise) | 6.48 | 8.36 | 7.19 |
+| ramp_rail_mv (ramp off its rail at the CLK fall and at the next CLK rise) | 0.10 | 0.04 | 0.16 |
 
-Note that the delay cells run faster at ss_cold than at tt (0.33 ns against 0.40 ns a cell). The shortest tracking time is therefore at ff_hot, and the shortest offset phase (22.8 ns) at ss_cold.
+Note that the delay cells run faster at ss_cold than at tt (0.33 ns against 0.40 ns a cell), so the shortest offset phase (22.8 ns) is at ss_cold. Before the ramp, the tracking interval was eleven cells (4.51, 3.75 and 3.29 ns at tt, ss_cold and ff_hot), and the latch fired at about half the front end's gain.
+
+## Tracking ramp
+
+The ramp sets the tracking interval with one node instead of a chain. While clk_gap is low, a PMOS holds the ramp node at VDD. When clk_gap rises, the PMOS turns off and an NMOS switch connects the node to a current source, which discharges it at a constant rate. The node drives a nor4_1 with its four inputs tied, and two inv_1 follow it to make clk_late. Once clk_late rises, an NMOS in parallel with the current source pulls the node to VSS, which ends the NOR's crossing current and gives clk_late an edge of about 0.1 ns. The charge drawn in a period is the node's capacitance times VDD, whatever the delay, and the delay is set by the current.
+
+| Part | Device | Why |
+|---|---|---|
+| bias | PMOS enable switch, eight res_high_po of 0.35 um by 400 um (about 3.2 MOhm), diode NMOS 1 um by 1 um | the core's bias topology, about 0.37 uA at tt, off while ENA is low |
+| current source | NMOS 3.5 um by 1 um on the diode's gate | 3.5 times the bias current, sets the delay |
+| capacitor | NMOS gate, 1 um by 0.5 um, about 4 fF beside the NOR's input | no capacitor corner, unlike a MIM capacitor |
+| detector | nor4_1, inputs tied | four stacked PMOS put the threshold near the NMOS threshold |
+| feedback | NMOS 0.42 um by 0.15 um, gate on clk_late | pulls the ramp to VSS once the stage has switched |
+
+The detector's low threshold is what holds the delay over the corners. The ramp swings about VDD - VT before the NOR switches, and the current is set by VDD - VGS over the resistor, so the supply and the threshold mostly cancel and the delay follows the resistor and the gate capacitance. An inverter at VDD/2 spread the delay 1.8 times from ff_hot to ss_cold (see the note Phase generator: a ramp into an inverter spread 1.8 times over the corners).
+
+With ENA low, the bias's PMOS switch is off, its diode node is pulled to VSS, and a second PMOS on ENA holds the ramp node at VDD, so the stage draws only leakage even when the clock has stopped high. After ENA rises, the bias settles within about 100 ns, well inside the eight-period enable wait, and the decisions taken before then are not used.
+
+The stage's own current, from a scratch deck of the stage alone with its own supply (the four gap cells, the ramp and the PHL gate), was 1.62 uA at tt, 1.24 uA at ss_cold and 2.91 uA at ff_hot, of which the bias takes 0.37, 0.28 and 0.49 uA. The seven cells that it replaces drew about 0.7 uA each (about 4.9 uA). The same deck gave the tracking delay (CLK buffer to PHL) at the crossings of doc/notes/crossings.md and at the supply ends.
+
+| Case | CLK buffer to PHL, ns |
+|---|---|
+| tt | 8.8 |
+| ss_cold | 9.8 |
+| ff_hot | 9.1 |
+| tt, 1.62 V | 10.3 |
+| tt, 1.98 V | 8.2 |
+| ss, -40 C, 1.98 V, resistors and capacitors high | 6.7 |
+| ff, 85 C, 1.62 V, resistors and capacitors low | 9.8 |
+| ss_cold_low | 8.0 |
+| ff_hot_low_supply | 12.4 |
+| ff_cold_high | 8.5 |
+| ss_hot_low | 8.6 |
+
+The longest case (ff_hot_low_supply) still leaves about 12 ns of latch phase, and clk_late is low again within 2.5 ns of the CLK fall in every case. The scratch deck measures from the clock buffer's output, and it agrees with the bench's tracking_ns within 0.7 ns at the three corners.
 
 ## Enable sequence
 
@@ -104,7 +141,7 @@ The analysis CPU of these runs (176 s before and 194 s after) moved with the hos
 
 ## Testbench
 
-benches/phases.sp holds the phase generator alone, with CLK, EN and DEC from PWL sources through inv_2 with 200 ps edges, and the loads in the port table. DEC changes 8 ns after each CLK rise. The decision pattern is DEC high before ENA, low for six wait periods and high for the last two (which must be ignored), high twice (burst), low once (flag), then 1, 0, 0, 1, 1, 0, 1, 1. EN then falls for about 1.5 periods and rises again, DEC stays high through the second wait and the burst's first decision, then reads low once (flag) and high once, which must give a single toggle. Those last decisions show that the gated registers get their clocks back after a re-enable, since a flag left clear would burst again. The bench counts PHA edges while ENA is high in a window around each CLK fall and compares them with the expected count. It also flags any window in which PHA or PHB is above 20% of VDD while disabled, or PHA and PHB sit at the same level while running. sequence_errors is the number of windows that break a rule.
+benches/phases.sp holds the phase generator alone, with CLK, EN and DEC from PWL sources through inv_2 with 200 ps edges, and the loads in the port table. DEC changes 8 ns after each CLK rise. The decision pattern is DEC high before ENA, low for six wait periods and high for the last two (which must be ignored), high twice (burst), low once (flag), then 1, 0, 0, 1, 1, 0, 1, 1. EN then falls for about 1.5 periods and rises again, DEC stays high through the second wait and the burst's first decision, then reads low once (flag) and high once, which must give a single toggle. Those last decisions show that the gated registers get their clocks back after a re-enable, since a flag left clear would burst again. The bench counts PHA edges while ENA is high in a window around each CLK fall and compares them with the expected count. It also flags any window in which PHA or PHB is above 20% of VDD while disabled, or PHA and PHB sit at the same level while running. sequence_errors is the number of windows that break a rule. The phase timing comes from a first run of 480 ns at reltol=1e-4, from the CLK rise at 425 ns, the sixth after ENA rises, because the ramp's bias is off until ENA and a period before it would show no PHL at all.
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
@@ -116,4 +153,4 @@ Every figure of this page from benches/phases.sp comes from `signoff sim signoff
 
 In scratch runs at tt the check caught three planted faults, each applied to a copy. With the flag left out of the rising-edge gate, five windows after the flag read two toggles for one. With the wait ending one period early, wait_periods read 7 and the last wait decision of each enable read two toggles for none. With the sequence gate of the falling-edge registers enabled by NOT wait_done (one enable for both sequence gates), that gate stopped before wait_fall was set, and the three burst windows read one toggle for two.
 
-Nets that a bench may probe, under the instance (for example v(xdut.xphasegen.wait_done) in a whole-macro bench), are clk_buf, clk_n, clk_gap, clk_late, ena_q, ena_fall, count0..count2, wait_done, wait_done_n, wait_fall, flag, flag_n, gate_fall, gate_rise, gclk_wait, gclk_flag, gclk_fall, gclk_rise, tog_fall and tog_rise.
+Nets that a bench may probe, under the instance (for example v(xdut.xphasegen.wait_done) in a whole-macro bench), are clk_buf, clk_n, clk_gap, ramp, ramp_bias, ramp_trip, clk_late_n, clk_late, ena_q, ena_fall, count0..count2, wait_done, wait_done_n, wait_fall, flag, flag_n, gate_fall, gate_rise, gclk_wait, gclk_flag, gclk_fall, gclk_rise, tog_fall and tog_rise.

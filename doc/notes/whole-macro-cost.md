@@ -14,7 +14,7 @@ The phase generator alone needs 94% of the macro's Newton iterations, so its edg
 
 The tolerances stay at ngspice's defaults (the note Whole macro: loose truncation error changed the decisions shows why). The benches cut the cost in three ways.
 
-- The maximum step is given apart from the print step (`.tran 1n STOP 0 5n`). With a 1 ns print step and no maximum, ngspice caps every step at 1 ns. This removes about 16% of the accepted points and 6% of the iterations. It moves no regulate figure, and the start-up time by one period.
+- The maximum step is given apart from the print step (`.tran 1n STOP 0 5n`). With a 1 ns print step and no maximum, ngspice caps every step at 1 ns. This removes about 16% of the accepted points and 6% of the iterations. It moves no regulate figure, and the start-up time by one period. Once the tracking ramp replaced the delay chain, the step was held to 0.5 ns for the latch (see the note Whole macro: the ramp let the time step grow past the latch).
 - Regulate and reenable start from the pump's running state, and the regulate preset allows for the enable wait's droop (see the notes Regulate window: the first toggle after enable, and Regulate bench: the preset drooped into a start-up burst at full load). The old no-load deck ran 25.6 us to allow for a 22 mV first toggle and a 10 mV preset. The new one needs the enable wait, a droop of a few millivolts to the trip point and three pump intervals.
 - The regulate run stops about 25 ns after the last toggle that its window can need, counted by a bench-side counter on PHA (`stop when` in the control block). The run-length formula is kept only as the upper limit, so it can stay conservative without costing time.
 
