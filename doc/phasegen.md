@@ -139,6 +139,21 @@ The gates save 1.3 to 2.2 uA, about a tenth of the phase generator's current. Th
 
 The analysis CPU of these runs (176 s before and 194 s after) moved with the host's load from other jobs, so the iteration counts are the figure to compare.
 
+The tracking ramp then took the last seven delay cells out, and the whole-macro benches now hold the step to 0.5 ns (see the note Whole macro: the ramp let the time step grow past the latch). Before is the cell chain with the 5 ns step, after is the ramp with the 0.5 ns step, each from `signoff sim signoff/sugar_lift.toml regulate --corner CORNER --at iload=LOAD -j 1` on the drawn core.
+
+| Run | vout_mean, V | ripple_mv | pump_duty_pct | idd_ua | Newton iterations | analysis CPU, s |
+|---|---|---|---|---|---|---|
+| tt, no load, before | 2.7965 | 15.50 | 1.093 | 58.60 | 293 684 | 749.5 |
+| tt, no load, after | 2.7939 | 12.97 | 1.087 | 56.51 | 291 294 | 750.3 |
+| tt, 50 uA, before | 2.7906 | 14.42 | 28.57 | 173.27 | 58 857 | 129.7 |
+| tt, 50 uA, after | 2.7894 | 14.77 | 27.91 | 168.48 | 55 768 | 157.8 |
+| ss_cold, 50 uA, before | 2.7822 | 8.25 | 46.15 | 166.81 | 50 289 | 109.1 |
+| ss_cold, 50 uA, after | 2.7807 | 8.31 | 46.15 | 165.15 | 42 769 | 102.9 |
+| ff_hot, 50 uA, before | 2.7943 | 25.30 | 22.22 | 187.18 | 59 948 | 152.4 |
+| ff_hot, 50 uA, after | 2.7955 | 22.51 | 22.22 | 185.30 | 61 830 | 176.1 |
+
+Every run kept toggles_per_pump at 1. The no-load current fell by 2.1 uA, less than the 4.9 uA that seven cells draw, because the ramp stage takes about 1.6 uA itself at tt. The cost of a run hardly moved. The ramp saves device evaluations, but the 0.5 ns step adds time points in the quiet stretches, so the no-load run still takes about 12.5 CPU minutes. The CPU seconds of the after runs were taken with three runs at once beside other jobs, so the iteration counts are again the figure to compare.
+
 ## Testbench
 
 benches/phases.sp holds the phase generator alone, with CLK, EN and DEC from PWL sources through inv_2 with 200 ps edges, and the loads in the port table. DEC changes 8 ns after each CLK rise. The decision pattern is DEC high before ENA, low for six wait periods and high for the last two (which must be ignored), high twice (burst), low once (flag), then 1, 0, 0, 1, 1, 0, 1, 1. EN then falls for about 1.5 periods and rises again, DEC stays high through the second wait and the burst's first decision, then reads low once (flag) and high once, which must give a single toggle. Those last decisions show that the gated registers get their clocks back after a re-enable, since a flag left clear would burst again. The bench counts PHA edges while ENA is high in a window around each CLK fall and compares them with the expected count. It also flags any window in which PHA or PHB is above 20% of VDD while disabled, or PHA and PHB sit at the same level while running. sequence_errors is the number of windows that break a rule. The phase timing comes from a first run of 480 ns at reltol=1e-4, from the CLK rise at 425 ns, the sixth after ENA rises, because the ramp's bias is off until ENA and a period before it would show no PHL at all.
