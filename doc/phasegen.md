@@ -48,25 +48,27 @@ The ramp sets the tracking interval with one node instead of a chain. While clk_
 
 The detector's low threshold is what holds the delay over the corners. The ramp swings about VDD - VT before the NOR switches, and the current is set by VDD - VGS over the resistor, so the supply and the threshold mostly cancel and the delay follows the resistor and the gate capacitance. An inverter at VDD/2 spread the delay 1.8 times from ff_hot to ss_cold (see the note Phase generator: a ramp into an inverter spread 1.8 times over the corners).
 
-With ENA low, the bias's PMOS switch is off, its diode node is pulled to VSS, and a second PMOS on ENA holds the ramp node at VDD, so the stage draws only leakage even when the clock has stopped high. After ENA rises, the bias settles within about 100 ns, well inside the eight-period enable wait, and the decisions taken before then are not used.
+With ENA low, the bias's PMOS switch is off, its diode node is pulled to VSS, and a second PMOS on ENA holds the ramp node at VDD, so the stage draws only leakage even when the clock has stopped high. After ENA rises, the bias takes a few periods to charge its diode node through the resistor. In a regulate record at tt and 50 uA (a scratch copy of the regulate deck that also saves PHL) the ramp did not reach the NOR's threshold in the first three periods after ENA, the fourth tracked about 2.5 ns long, and the later ones were within about 0.4 ns of the settled interval. All of that lies inside the eight-period enable wait, whose decisions are not used, and the offset phases run as usual meanwhile.
 
-The stage's own current, from a scratch deck of the stage alone with its own supply (the four gap cells, the ramp and the PHL gate), was 1.62 uA at tt, 1.24 uA at ss_cold and 2.91 uA at ff_hot, of which the bias takes 0.37, 0.28 and 0.49 uA. The seven cells that it replaces drew about 0.7 uA each (about 4.9 uA). The same deck gave the tracking delay (CLK buffer to PHL) at the crossings of doc/notes/crossings.md and at the supply ends.
+The stage's own current, from a scratch deck of the stage alone with its own supply (the four gap cells, the ramp and the PHL gate), was 1.62 uA at tt, 1.24 uA at ss_cold and 2.91 uA at ff_hot, of which the bias takes 0.37, 0.28 and 0.49 uA. The seven cells that it replaces drew about 0.7 uA each (about 4.9 uA).
 
-| Case | CLK buffer to PHL, ns |
-|---|---|
-| tt | 8.8 |
-| ss_cold | 9.8 |
-| ff_hot | 9.1 |
-| tt, 1.62 V | 10.3 |
-| tt, 1.98 V | 8.2 |
-| ss, -40 C, 1.98 V, resistors and capacitors high | 6.7 |
-| ff, 85 C, 1.62 V, resistors and capacitors low | 9.8 |
-| ss_cold_low | 8.0 |
-| ff_hot_low_supply | 12.4 |
-| ff_cold_high | 8.5 |
-| ss_hot_low | 8.6 |
+The tracking interval holds at the crossings of doc/notes/crossings.md and at the ends of the supply range. The bench column is tracking_ns from `signoff sim benches/crossings.toml phases --corner ss_cold_low,ff_hot_low_supply,ff_cold_high,ss_hot_low`, where every crossing also gave sequence_errors 0 and wait_periods 8. The scratch column is the deck above, measured from the clock buffer's output, and it agrees with the bench within 0.7 ns where both were run.
 
-The longest case (ff_hot_low_supply) still leaves about 12 ns of latch phase, and clk_late is low again within 2.5 ns of the CLK fall in every case. The scratch deck measures from the clock buffer's output, and it agrees with the bench's tracking_ns within 0.7 ns at the three corners.
+| Case | tracking_ns, bench | latch phase, bench, ns | CLK buffer to PHL, scratch, ns |
+|---|---|---|---|
+| tt | 8.18 | 16.80 | 8.8 |
+| ss_cold | 9.80 | 15.22 | 9.8 |
+| ff_hot | 8.43 | 16.56 | 9.1 |
+| ss_cold_low | 7.70 | 17.32 | 8.0 |
+| ff_hot_low_supply | 11.85 | 13.14 | 12.4 |
+| ff_cold_high | 7.95 | 17.04 | 8.5 |
+| ss_hot_low | 7.93 | 17.05 | 8.6 |
+| tt, 1.62 V | | | 10.3 |
+| tt, 1.98 V | | | 8.2 |
+| ss, -40 C, 1.98 V, resistors and capacitors high | | | 6.7 |
+| ff, 85 C, 1.62 V, resistors and capacitors low | | | 9.8 |
+
+The ramp is within 0.2 mV of its rail at the CLK fall and at the next CLK rise at every corner and crossing of the bench (ramp_rail_mv), and clk_late is low again within 2.5 ns of the CLK fall in every scratch case.
 
 ## Enable sequence
 
