@@ -48,6 +48,8 @@ The ramp sets the tracking interval with one node instead of a chain. While clk_
 
 The detector's low threshold is what holds the delay over the corners. The ramp swings about VDD - VT before the NOR switches, and the current is set by VDD - VGS over the resistor, so the supply and the threshold mostly cancel and the delay follows the resistor and the gate capacitance. An inverter at VDD/2 spread the delay 1.8 times from ff_hot to ss_cold (see the note Phase generator: a ramp into an inverter spread 1.8 times over the corners).
 
+The longer tracking lets the latch fire nearer the front end's full gain. On the drawn core at tt, the offset bench found a trip point for each of the first nine seeds, from -0.33 to +3.49 mV (1.24 mV sigma about a mean of +2.23 mV, and +2.20 mV on the nominal core), with `signoff sim signoff/sugar_lift.toml offset --corner tt --samples 9 -j 3`. With the cell chain, the same nine seeds left three without a figure (one beyond the search's 7.9 mV, two whose readings did not bracket one trip point), and the other six spread from -2.87 to +4.36 mV, in the same command on a scratch copy of the project before the ramp. The offset row needs all 30 seeds, which were not run.
+
 With ENA low, the bias's PMOS switch is off, its diode node is pulled to VSS, and a second PMOS on ENA holds the ramp node at VDD, so the stage draws only leakage even when the clock has stopped high. After ENA rises, the bias takes a few periods to charge its diode node through the resistor. In a regulate record at tt and 50 uA (a scratch copy of the regulate deck that also saves PHL) the ramp did not reach the NOR's threshold in the first three periods after ENA, the fourth tracked about 2.5 ns long, and the later ones were within about 0.4 ns of the settled interval. All of that lies inside the eight-period enable wait, whose decisions are not used, and the offset phases run as usual meanwhile.
 
 The stage's own current, from a scratch deck of the stage alone with its own supply (the four gap cells, the ramp and the PHL gate), was 1.62 uA at tt, 1.24 uA at ss_cold and 2.91 uA at ff_hot, of which the bias takes 0.37, 0.28 and 0.49 uA. The seven cells that it replaces drew about 0.7 uA each (about 4.9 uA).
