@@ -158,6 +158,16 @@ The tracking ramp then took the last seven delay cells out, and the whole-macro 
 
 Every run kept toggles_per_pump at 1. The no-load current fell by 2.1 uA, less than the 4.9 uA that seven cells draw, because the ramp stage takes about 1.6 uA itself at tt. The cost of a run hardly moved. The ramp saves device evaluations, but the 0.5 ns step adds time points in the quiet stretches, so the no-load run still takes about 12.5 CPU minutes. The CPU seconds of the after runs were taken with three runs at once beside other jobs, so the iteration counts are again the figure to compare.
 
+The other whole-macro benches with the ramp and the 0.5 ns step held their rows, from `signoff sim signoff/sugar_lift.toml startup --corner tt,ss_cold,ff_hot`, `signoff sim signoff/sugar_lift.toml function --corner tt` and `signoff sim signoff/sugar_lift.toml reenable --corner tt --at iload=50u`. The iterations before are those of the note Whole-macro run cost, on the benches of that time, and were not rerun.
+
+| Run | Figure | Newton iterations, before | Newton iterations, after | analysis CPU after, s |
+|---|---|---|---|---|
+| startup, tt, 50 uA | startup_us 3.14 | 124 037 | 112 938 | 264 |
+| startup, ss_cold, 50 uA | startup_us 4.24 | 129 520 | 114 103 | 250 |
+| startup, ff_hot, 50 uA | startup_us 2.39 | 106 565 | 106 713 | 262 |
+| function, tt, 25 uA | vout_mean 2.827 V | 132 911 | 120 967 | 281 |
+| reenable, tt, 50 uA | overshoot_mv 0 | 78 109 | 67 293 | 161 |
+
 ## Testbench
 
 benches/phases.sp holds the phase generator alone, with CLK, EN and DEC from PWL sources through inv_2 with 200 ps edges, and the loads in the port table. DEC changes 8 ns after each CLK rise. The decision pattern is DEC high before ENA, low for six wait periods and high for the last two (which must be ignored), high twice (burst), low once (flag), then 1, 0, 0, 1, 1, 0, 1, 1. EN then falls for about 1.5 periods and rises again, DEC stays high through the second wait and the burst's first decision, then reads low once (flag) and high once, which must give a single toggle. Those last decisions show that the gated registers get their clocks back after a re-enable, since a flag left clear would burst again. The bench counts PHA edges while ENA is high in a window around each CLK fall and compares them with the expected count. It also flags any window in which PHA or PHB is above 20% of VDD while disabled, or PHA and PHB sit at the same level while running. sequence_errors is the number of windows that break a rule. The phase timing comes from a first run of 480 ns at reltol=1e-4, from the CLK rise at 425 ns, the sixth after ENA rises, because the ramp's bias is off until ENA and a period before it would show no PHL at all.
