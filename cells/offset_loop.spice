@@ -25,10 +25,10 @@ xmata AT VBN VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=
 xmatb AT VBN VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
 * PMOS current-source loads, gates on the common-mode midpoint
-xmp1a O1 CM VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmp1b O1 CM VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmp2a O2 CM VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmp2b O2 CM VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmp1a O1 CM LS VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmp1b O1 CM LS VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmp2a O2 CM LS VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmp2b O2 CM LS VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * common-mode sense
 * The midpoint is quiet for a differential signal, so each resistor loads its own output
@@ -38,8 +38,8 @@ xrc1 O1 CM VSS sky130_fd_pr__res_high_po w=0.35 l=150
 xrc2 O2 CM VSS sky130_fd_pr__res_high_po w=0.35 l=150
 xmcs CM VBN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* loads off while ENA is low
-xmcsoff CM ENA VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* load sources cut while ENA is low, about 20 mV of drop at tt
+xmls LS ENAB VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * outputs shorted outside the offset phase
 * Otherwise the aux pair integrates the tracking signal onto the outputs, which lands on the
@@ -65,12 +65,13 @@ xrz2 H2 K2 VSS sky130_fd_pr__res_high_po w=0.35 l=10
 xch1 K1 VSS sky130_fd_pr__cap_mim_m3_1 w=12.25 l=12.25
 xch2 K2 VSS sky130_fd_pr__cap_mim_m3_1 w=12.25 l=12.25
 
-* hold capacitors equalized while ENA is low
-* They are shorted to each other, not cleared to VSS, because the hold switches still follow
-* PHOS with ENA low and the load switch holds the outputs at VDD, so a clear to VSS would draw
-* a DC current from VDD. Equalizing leaves no differential memory of the last enable.
-xmhc1 K1 ENAB KM VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xmhc2 K2 ENAB KM VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* hold capacitors cleared to VSS while ENA is low
+* The hold switches still follow PHOS with ENA low, so the clear also pulls the aux outputs and
+* the midpoint down, and it draws no current only because the load sources are cut. After ENA
+* the loads start fully on and lift the common mode from below, much faster than the aux tail
+* could pull it down from VDD.
+xmhc1 K1 ENAB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmhc2 K2 ENAB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * correction pair
 xmc1a Y1 H2 CT VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58

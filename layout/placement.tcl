@@ -21,7 +21,7 @@ set rows {
     {pmos {T xmsa1p xmda1p xmsb1p xmdb1p T xmdb2p xmsb2p xmda2p xmsa2p T}}
     {nmos {T xmh1n xmhd1n xmhc1 T xmoeqn T xmhc2 xmhd2n xmh2n T}}
     {pmos {T xmh1p xmhd1p xmoeqp xmhd2p xmh2p T}}
-    {pmos {T D xmp1a xmp2a T xmcsoff T xmp2b xmp1b D T}}
+    {pmos {T D xmp1a xmp2a T xmls T xmp2b xmp1b D T}}
     {res  {xrc1 xrz1 xrz2 xrc2}}
     {cap  {xch1 xch2}}
     {pmos {T xmbs T}}
