@@ -21,7 +21,7 @@ The devices sit in horizontal rows, centred on one vertical axis. The right half
 | input pair | two rows | cross-quad (A B over B A), dummies, one p+ guard ring round both rows |
 | input switches | NMOS row, then PMOS row | positive gate left, negative gate right |
 | hold switches | NMOS row with the clear switches, then PMOS row | |
-| aux loads | PMOS current sources and the load switch | A B B A |
+| aux loads | PMOS current sources and the switch in their common source | A B B A |
 | common-mode and zero resistors | 300 um lines (8 segments) and 10 um lines | |
 | hold capacitors | two cap_mim_m3_1, bottom plates on VSS | side by side, mirrored |
 | bias switch, bias string | PMOS, then eight 120 um lines (4 segments each) | |
@@ -44,7 +44,7 @@ The sign-off of the core alone is `signoff run signoff/core.toml -j 1`. It ends 
 
 | Figure | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| Input-referred noise (.noise estimate), extracted core | at most 0.8 mV | 0.261 | 0.215 | 0.308 |
+| Input-referred noise (.noise estimate), extracted core | at most 0.8 mV | 0.260 | 0.214 | 0.308 |
 
 The wiring capacitance of the matched nets below is the sum of the extracted capacitors on each net (to every other net), read from build/extracted/core.spice after `signoff extract signoff/core.toml core`. The schematic's estimates were 4 fF on Y, 3 fF on L, 4 fF on O and H and 3 fF on G. The first column pair is the layout with 20 load fingers of 0.5 um a side on each latch node, the second the present one with six wider fingers, 10 um zero resistors and the shielded clock routing.
 
@@ -59,10 +59,12 @@ The wiring capacitance of the matched nets below is the sum of the extracted cap
 
 | Figure (osloop bench), extracted core | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| settle_margin_ns | at least 0 | 9.70 | 10.01 | 12.59 |
+| settle_margin_ns | at least 0 | 11.05 | 10.55 | 9.10 |
+| settle_margin_ns, 20 fF more on each side of Y, L, O and H | at least 0 | | 0.38 | 3.63 |
 | tracking_gain | 3 to 6 | 4.10 | 4.00 | 3.66 |
+| core_idd_ua | | 38.19 | 29.40 | 48.74 |
 
-These come from the whole sign-off, `signoff run signoff/sugar_lift.toml`, with the core's layout given in signoff/sugar_lift.toml and the eleven-cell tracking chain in the phase generator. With the poly-line tracking delay that was tried before it, the same layout gave 7.47, 4.22 and 10.86 ns.
+The first, third and fourth rows come from `signoff sim signoff/sugar_lift.toml osloop --corner CORNER` with the hold capacitors cleared to VSS and the aux load sources cut while ENA is low (core-enable-common-mode.md), and the eleven-cell tracking chain in the phase generator. The second row is the same bench with eight 20 fF capacitors added to VSS, in a scratch copy (core-supply-current.md). Before the enable change the whole sign-off gave 9.70, 10.01 and 12.59 ns, and with the poly-line tracking delay that was tried before the chain, 7.47, 4.22 and 10.86 ns.
 
 The difference between the coupling of the two nets of a pair to the clocked nets, summed over those nets, is below. The note on clocked routing past the latch nodes lists it net by net.
 
