@@ -38,8 +38,8 @@ xrc1 O1 CM VSS sky130_fd_pr__res_high_po w=0.35 l=150
 xrc2 O2 CM VSS sky130_fd_pr__res_high_po w=0.35 l=150
 xmcs CM VBN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* load sources cut while ENA is low, about 20 mV of drop at tt
-xmls LS ENAB VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* load sources cut while ENA is low
+xmls LS ENAB VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * outputs shorted outside the offset phase
 * Otherwise the aux pair integrates the tracking signal onto the outputs, which lands on the
