@@ -44,7 +44,7 @@ The sign-off of the core alone is `signoff run signoff/core.toml -j 1`. It ends 
 
 | Figure | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| Input-referred noise (.noise estimate), extracted core | at most 0.8 mV | 0.260 | 0.214 | 0.308 |
+| Input-referred noise (.noise estimate), extracted core | at most 0.8 mV | 0.261 | 0.215 | 0.308 |
 
 The wiring capacitance of the matched nets below is the sum of the extracted capacitors on each net (to every other net), read from build/extracted/core.spice after `signoff extract signoff/core.toml core`. The schematic's estimates were 4 fF on Y, 3 fF on L, 4 fF on O and H and 3 fF on G. The first column pair is the layout with 20 load fingers of 0.5 um a side on each latch node, the second the present one with six wider fingers, 10 um zero resistors and the shielded clock routing.
 
@@ -59,10 +59,10 @@ The wiring capacitance of the matched nets below is the sum of the extracted cap
 
 | Figure (osloop bench), extracted core | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| settle_margin_ns | at least 0 | 11.05 | 10.55 | 9.10 |
-| settle_margin_ns, 20 fF more on each side of Y, L, O and H | at least 0 | | 0.38 | 3.63 |
+| settle_margin_ns | at least 0 | 11.04 | 10.45 | 9.28 |
+| settle_margin_ns, 20 fF more on each side of Y, L, O and H | at least 0 | 1.38 | 0.51 | 3.65 |
 | tracking_gain | 3 to 6 | 4.10 | 4.00 | 3.66 |
-| core_idd_ua | | 38.19 | 29.40 | 48.74 |
+| core_idd_ua | | 38.21 | 29.42 | 48.76 |
 
 The first, third and fourth rows come from `signoff sim signoff/sugar_lift.toml osloop --corner CORNER` with the hold capacitors cleared to VSS and the aux load sources cut while ENA is low (core-enable-common-mode.md), and the eleven-cell tracking chain in the phase generator. The second row is the same bench with eight 20 fF capacitors added to VSS, in a scratch copy (core-supply-current.md). Before the enable change the whole sign-off gave 9.70, 10.01 and 12.59 ns, and with the poly-line tracking delay that was tried before the chain, 7.47, 4.22 and 10.86 ns.
 

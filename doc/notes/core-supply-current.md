@@ -24,7 +24,8 @@ The offset loop must settle within 1% in its first phase with 20 fF more on each
 | 6 | 8, 5 | 1 | 10 | 37.75 | 2.05 | 0.46 | 4.34 |
 | 6 | 8, 5 | 2, load sources cut (2/0.15 switch) | 10 | | | 0.43 | |
 | 6 | 8, 5 | 1, load sources cut (2/0.15 switch) | 10 | 28.42 at ss_cold | | -20.61 | |
-| 6 | 8, 5 | 2, load sources cut (4/0.5 switch), as built | 10 | 39.16 | 1.35 | 0.38 | 3.63 |
+| 6 | 8, 5 | 2, load sources cut (4/0.5 switch) | 10 | 39.16 | 1.35 | 0.38 | 3.63 |
+| 6 | 8, 5 | 2, load sources cut (4/0.15 switch), as built | 10 | 39.18 | 1.38 | 0.51 | 3.65 |
 | 4 | 8, 5 | 2 | 10 | 36.66 | -10.84 | | |
 | 4 | 8, 5 | 1 | 10 | 35.17 | -11.21 | | |
 | 6 | 5, 3 (narrowed) | 2 | 10 | 34.10 | -11.30 | | |
@@ -41,4 +42,4 @@ The offset loop must settle within 1% in its first phase with 20 fF more on each
 
 The held correction reaches the step in 9 to 12 ns and then either overshoots and decays slowly or creeps up to it, and the first phase ends within 1 to 2% of the final value in every case. A margin therefore either stays positive or drops by a whole phase at once. With the 20 fF added, the design we started from has only 1.1 to 4.3 ns left, and every cut of the aux, input or correction tail moved the end of the first phase out of the band at some corner. The zero resistor trades the two: a longer one damps the overshoot at tt with a smaller aux tail and slows the creep at ss_cold, whose resistors are high. We found no resistor that holds all three corners with less aux current.
 
-The loop's speed follows its currents at fixed capacitance (the latch-node pole is gm1 over the tracking gain times the node capacitance, and the integrator is the aux gm over the hold capacitance), so the current can come down only with the capacitance on Y and L (the aux pair gates, the diode and cross-coupled loads, 20 to 27 fF of wiring a node) or the hold capacitance, which kT/C fixes. Halving the common-mode sink touches the loop least, but it lowers the aux outputs by about 0.1 V (0.83 V at ss_cold). Together with the cut load sources of core-enable-common-mode.md it gave -20.6 ns at ss_cold with the 20 fF added, against 0.43 ns with the sink of two units, so the sink stays at two units. The core takes 38.19 / 29.40 / 48.74 uA at tt / ss_cold / ff_hot (`signoff sim signoff/sugar_lift.toml osloop --corner CORNER`), the same as before, and the no-load row stays open. The cut that the offset loop could take would need its capacitance reduced first, or a loop that settles in fewer time constants than the present one.
+The loop's speed follows its currents at fixed capacitance (the latch-node pole is gm1 over the tracking gain times the node capacitance, and the integrator is the aux gm over the hold capacitance), so the current can come down only with the capacitance on Y and L (the aux pair gates, the diode and cross-coupled loads, 20 to 27 fF of wiring a node) or the hold capacitance, which kT/C fixes. Halving the common-mode sink touches the loop least, but it lowers the aux outputs by about 0.1 V (0.83 V at ss_cold). Together with the cut load sources of core-enable-common-mode.md it gave -20.6 ns at ss_cold with the 20 fF added, against 0.43 ns with the sink of two units, so the sink stays at two units. The core takes 38.21 / 29.42 / 48.76 uA at tt / ss_cold / ff_hot (`signoff sim signoff/sugar_lift.toml osloop --corner CORNER`), the same as before, and the no-load row stays open. The cut that the offset loop could take would need its capacitance reduced first, or a loop that settles in fewer time constants than the present one.
