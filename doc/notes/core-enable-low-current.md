@@ -10,3 +10,5 @@ The two clear switches now short the hold capacitors to each other through a com
 | equalized | 9.1 uA | 0.005 uA |
 
 The current that remains with the clock running is switching in the core, whose clocked switches and kit cells the phase generator keeps driving while EN is low. These figures come from a scratch deck outside the project that holds the extracted core and the phase generator from the osloop run folder at tt, with EN held low and CLK running for 200 ns and then stopped (ngspice, average VDD current of the core over 50 to 160 ns and over 900 to 1200 ns).
+
+The equalized state made the common-mode row fail after enable, and the capacitors are now cleared to VSS again with the aux load sources cut instead (core-enable-common-mode.md).
