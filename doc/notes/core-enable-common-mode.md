@@ -29,3 +29,7 @@ No DC path comes back, but the leakage with the clock stopped doubles. Splitting
 ## Kickback
 
 The kickback bench reads 0.41 mV at tt against 2.02 mV for the core before this change, both from `signoff sim signoff/sugar_lift.toml kickback --corner tt` in the same session. Before, the largest deviation was a step of about 1.5 mV on TAP at the start of each tracking phase, and that step is gone. We have not found why, so the kickback row should be read at every corner before the lower figure is relied on.
+
+## Trip point
+
+The nominal drawn core, without mismatch, trips at +3.61 mV against +2.92 mV before this change (`signoff sim signoff/sugar_lift.toml offset --corner tt --samples 0`, both in the same session). The regulate run at tt and 50 uA moves with it, to a mean of 2.7959 V from 2.7906 V, with 16.5 mV of ripple against 14.4 mV and 29.3% of decisions pumping against 28.6% (`signoff sim signoff/sugar_lift.toml regulate --corner tt --at iload=50u`). The common mode of the hold capacitors sits where it did, so the shift is more likely the changed wiring round the clear switches and the new load-source net, which we have not checked net by net.
