@@ -32,4 +32,4 @@ The kickback bench reads 0.41 mV at tt against 2.02 mV for the core before this 
 
 ## Trip point
 
-The nominal drawn core, without mismatch, trips at +3.61 mV against +2.92 mV before this change (`signoff sim signoff/sugar_lift.toml offset --corner tt --samples 0`, both in the same session). The regulate run at tt and 50 uA moves with it, to a mean of 2.7959 V from 2.7906 V, with 16.5 mV of ripple against 14.4 mV and 29.3% of decisions pumping against 28.6% (`signoff sim signoff/sugar_lift.toml regulate --corner tt --at iload=50u`). The common mode of the hold capacitors sits where it did, so the shift is more likely the changed wiring round the clear switches and the new load-source net, which we have not checked net by net. On the first three mismatch seeds (`signoff sim signoff/sugar_lift.toml offset --corner tt --samples 3`) the core before this change read out of range, 2.19 and 3.46 mV, and the present one out of range, out of range and 0.81 mV. The extraction numbers the devices anew when one is added or removed, so a seed does not draw the same mismatch on both netlists, and three samples say nothing about the sigma.
+The nominal drawn core, without mismatch, trips at +3.61 mV against +2.92 mV before this change (`signoff sim signoff/sugar_lift.toml offset --corner tt --samples 0`, both in the same session). The regulate run at tt and 50 uA moves with it, to a mean of 2.7959 V from 2.7906 V, with 16.5 mV of ripple against 14.4 mV and 29.3% of decisions pumping against 28.6% (`signoff sim signoff/sugar_lift.toml regulate --corner tt --at iload=50u`). The common mode of the hold capacitors sits where it did, so the shift is more likely the changed wiring round the clear switches and the new load-source net, which we have not checked net by net. On the first three mismatch seeds (`signoff sim signoff/sugar_lift.toml offset --corner tt --samples 3`) the core before this change read out of range, 2.19 and 3.46 mV, and the present one out of range, out of range and 0.81 mV. The extraction numbers the devices anew when one is added or removed, so a seed need not draw the same mismatch on both netlists (not checked), and three samples say nothing about the sigma.
