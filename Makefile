@@ -20,7 +20,7 @@ regulate-all: layout
 
 # each block's shortest bench at the crossings of the specification's ranges, outside CI
 crossings: layout
-	signoff sim benches/crossings.toml pump divider phases osloop kickback \
+	signoff sim benches/crossings.toml pump divider phases osloop kickback cmloop \
 		--corner ss_cold_low,ff_hot_low_supply,ff_cold_high,ss_hot_low
 
 # the production trim at typical on the drawn core, writing trim/typical_trim.spice

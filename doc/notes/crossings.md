@@ -47,9 +47,9 @@ Run on the newest commit of the core's branch at the time (7936b0c, with its pol
 
 The phase generator keeps its sequence, and the kickback and the tracking gain hold at every crossing. The offset loop misses its settling row at all four crossings on this commit, by 21 to 61 ns, so the held correction is still moving when the offset phase ends. The miss is not special to the crossings, because the same commit gives -21.8 ns at tt and -111.6 ns at ss_cold (and +2.5 ns at ff_hot) with `signoff sim signoff/sugar_lift.toml osloop --corner tt,ss_cold,ff_hot` in the same scratch copy. The tracking delay of the poly line also spreads from 6.9 ns (ss_hot_low) to 10.4 ns (ff_hot_low_supply), since the line's resistance has its own corner apart from the cells'.
 
-## Phase generator and core, drawn core with the tracking ramp
+## Every block on the design as it stands
 
-Run on the drawn core with the tracking ramp in the phase generator, with `signoff sim benches/crossings.toml phases --corner ss_cold_low,ff_hot_low_supply,ff_cold_high,ss_hot_low` and `signoff sim benches/crossings.toml osloop kickback --corner ss_cold_low,ff_hot_low_supply,ff_cold_high,ss_hot_low`.
+Run on the drawn core with the tracking ramp in the phase generator and the hold capacitors cleared while ENA is low, with `signoff sim benches/crossings.toml pump divider phases osloop kickback cmloop --corner ss_cold_low,ff_hot_low_supply,ff_cold_high,ss_hot_low` (what `make crossings` runs). The pump and the divider gave the figures of the first table again, to the last digit shown.
 
 | Figure | Limit | ss_cold_low | ff_hot_low_supply | ff_cold_high | ss_hot_low |
 |---|---|---|---|---|---|
@@ -59,9 +59,12 @@ Run on the drawn core with the tracking ramp in the phase generator, with `signo
 | tracking_ns (phases) | | 7.70 | 11.85 | 7.95 | 7.93 |
 | gap_ns (phases) | | 2.22 | 2.09 | 1.33 | 2.21 |
 | ramp_rail_mv (phases) | | 0.04 | 0.10 | 0.11 | 0.07 |
-| tracking_gain (osloop) | 3 to 6 | 4.34 | 3.13 | 3.83 | 4.22 |
-| settle_margin_ns (osloop) | at least 0 | 1.10 | 0.88 | 1.95 | 2.86 |
-| core_idd_ua (osloop) | | 34.6 | 30.6 | 40.5 | 36.3 |
-| kickback_mv | at most 5 | 1.95 | 1.68 | 1.89 | 2.04 |
+| tracking_gain (osloop) | 3 to 6 | 4.35 | 3.13 | 3.83 | 4.22 |
+| settle_margin_ns (osloop) | at least 0 | 0.82 | 0.76 | 2.05 | 2.32 |
+| core_idd_ua (osloop) | | 34.6 | 30.4 | 40.4 | 36.2 |
+| kickback_mv | at most 5 | 0.37 | 0.39 | 0.36 | 0.49 |
+| enable_settle_ns (cmloop) | at most 400 | 582 | 293 | 188 | 189 |
 
-Every row holds at every crossing. The settling margin is thin there (0.9 to 2.9 ns, against about 10 ns at the sign-off corners), and it belongs to the core, not to the ramp: the eleven-cell chain on the same drawn core gave 1.10 ns at ss_cold_low and 0.86 ns at ff_hot_low_supply (`signoff sim benches/crossings.toml osloop --corner ss_cold_low,ff_hot_low_supply` on a scratch copy of the project before the ramp). The pump and the divider were not rerun.
+The common-mode row misses at ss_cold_low, and every other row holds. The held common mode itself settles there. Sampled at the end of each offset phase it reads 0.9109, 0.9129 and 0.9133 V at 300, 350 and 400 ns and then stays at 0.9133 V. Inside every offset phase, though, it swings from 0.908 to 0.9235 V, and the top of that swing lies 10.2 mV above the level that the bench takes at 726 ns, so every period counts as outside the 10 mV band and the figure becomes the last period of the record. The swing is the charge that the aux tail node takes from the outputs when the input drains return to their tracking level at the start of each offset phase (core-enable-common-mode.md). The miss stays on the open list. These waveforms are from a scratch copy of the cmloop run deck at ss_cold_low that also writes the hold capacitors, the aux outputs and the common-mode midpoint.
+
+The settling margin is thin at the crossings (0.8 to 2.3 ns, against about 10 ns at the sign-off corners), and it belongs to the core, not to the ramp. The eleven-cell chain on the same drawn core gave 1.10 ns at ss_cold_low and 0.86 ns at ff_hot_low_supply (`signoff sim benches/crossings.toml osloop --corner ss_cold_low,ff_hot_low_supply` on a scratch copy of the project before the ramp).
