@@ -12,8 +12,9 @@ On the drawn core, with the eleven-cell tracking chain back in the phase generat
 |---|---|---|
 | 1 | first cut, schematic, 4.5 ns tracking | 2.3 mV (at a 1 ns step) |
 | 2 | rebuilt loop, schematic, 10.6 ns tracking at ss_cold (poly line) | 1.67 mV |
-| 3 | rebuilt loop, drawn, 4.5 ns tracking (cell chain) | not measured: 7 of 30 beyond 7.9 mV, the rest -2.93 to +6.97 mV |
+| 3 | rebuilt loop, drawn, 4.5 ns tracking (cell chain) | 2.98 mV (mean +2.96 mV, -3.40 to +8.17 mV) with the wider search; before it, 7 of 30 lay beyond 7.9 mV |
+| 4 | as 3, with the tracking ramp (8.2 ns at tt, 9.8 ns at ss_cold) and the hold capacitors cleared while ENA is low | 2.00 mV (mean +2.65 mV, -0.73 to +7.23 mV) |
 
-The fixes that the measured budget points to are a tracking delay of about 10 ns that does not upset the latch phase (the note Phase generator: the poly-line tracking delay broke the whole macro), more area in the latch pair and the cross-coupled PMOS, and mirror-image neighbours for L1 and L2 inside the rows. A wider search range in the offset bench would turn the missing samples into figures.
+The longer tracking of attempt 4 took the sigma from 2.98 to 2.00 mV, but it does not reach 1.5 mV on the drawn core, where the schematic with the same tracking read 1.67 mV. What is left points at the latch's own sizes (more area in the latch pair and the cross-coupled PMOS, which the settling margin at the crossings, 0.8 ns, does not leave room for without cutting the latch-node capacitance elsewhere) and at mirror-image neighbours for L1 and L2 inside the rows. Note that a seed does not draw the same mismatch for a device once devices are added ahead of it in the netlist, so single samples of attempts 3 and 4 cannot be compared, only their spreads. The row stays open with these four attempts.
 
-Shown by `signoff sim signoff/sugar_lift.toml offset --corner tt -j 6` and `signoff sim signoff/sugar_lift.toml offset --corner tt --samples 0` on the drawn core, and `--schematic` for the schematic's nominal trip point.
+Shown by `signoff sim signoff/sugar_lift.toml offset --corner tt -j 6` (attempt 3 before the wider search), `signoff sim signoff/sugar_lift.toml offset --corner tt -j 2` (attempt 3 with it) and `signoff sim signoff/sugar_lift.toml offset --corner tt -j 4` (attempt 4), and `signoff sim signoff/sugar_lift.toml offset --corner tt --samples 0` on the drawn core, and `--schematic` for the schematic's nominal trip point.
