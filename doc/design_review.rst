@@ -143,19 +143,19 @@ The first cut was read as netlists and waveforms against the specification and t
      - Figure
    * - V1
      - The aux amplifier had res_high_po loads, no common-mode feedback and a 9.6 uA tail, unlike the specified circuit.
-     - PMOS current-source loads with their gates on the midpoint of two res_high_po resistors across the outputs, a sink on the midpoint that lifts the outputs for the hold switches, and a 7.2 uA tail. The outputs are shorted outside the offset phase.
-     - ``signoff sim signoff/sugar_lift.toml cmloop --corner CORNER`` (cm_enable_settle, at most 400 ns, every corner)
-     - cm_enable_settle 586 / 308 / 588 ns (tt / ss_cold / ff_hot) against 400 ns, open; settling and tracking rows met (V7)
+     - PMOS current-source loads with their gates on the midpoint of two res_high_po resistors across the outputs, a sink on the midpoint that lifts the outputs for the hold switches, and a 7.2 uA tail. The outputs are shorted outside the offset phase. The common-mode row first missed (586 / 308 / 588 ns), because the hold capacitors, equalized while ENA was low, started at VDD and came down only through the tail, so they are cleared to VSS again and a PMOS switch cuts the loads' common source while ENA is low (core-enable-common-mode.md).
+     - ``signoff sim signoff/sugar_lift.toml cmloop --corner CORNER`` (cm_enable_settle, at most 400 ns, every corner), ``make crossings``
+     - cm_enable_settle 190 / 247 / 142 ns (tt / ss_cold / ff_hot, CI on 2fc0081), met; 582 ns at the ss_cold_low crossing, where the in-phase swing of the held common mode reaches the band, open (crossing_cm_settle)
    * - V2
      - The offset after cancellation was 2.3 mV sigma, and the latch fired at about 60% of the front end's gain.
-     - The budget measured by threshold-shift runs (core-offset-budget.md), diode keepers on the input drains, fewer and wider latch-node load fingers. A poly-line tracking stage was tried and taken out again (P2).
+     - The budget measured by threshold-shift runs (core-offset-budget.md), diode keepers on the input drains, fewer and wider latch-node load fingers, and a tracking ramp of 8.2 to 9.8 ns (P2). The offset bench's search now covers about 17 mV, so every seed gives a figure (core-offset-bench.md).
      - ``signoff sim signoff/sugar_lift.toml offset --corner tt`` (offset_sigma, 30 seeds)
-     - open: on the drawn core 7 of 30 seeds lie beyond the search's 7.9 mV (core-offset-residual.md, three attempts); 1.67 mV on the schematic with the longer tracking
+     - 2.00 mV on the drawn core with the ramp (CI on 2fc0081), 2.98 mV before it, 1.67 mV on the schematic with the poly line; open after four attempts (core-offset-residual.md)
    * - V3
      - The no-load supply current was 50.2 uA against 45 uA.
-     - Aux tail cut, the comparator's four-cell delayed latch phase replaced by a poly-line stage, the enable sequence's registers clock-gated once settled.
+     - Aux tail cut, the comparator's four-cell delayed latch phase replaced by a poly-line stage, the enable sequence's registers clock-gated once settled, seven tracking delay cells replaced by one ramp. About fifteen cuts of the aux, input and correction tails each left the offset loop unsettled at some corner with 20 fF more on its nodes (core-supply-current.md).
      - regulate at no load (idd_noload), osloop core_idd_ua
-     - idd_ua 58.6 at tt and no load, open: the drawn core takes 38.3 uA, the phase generator's gating saved 1.3 to 2.2 uA
+     - idd_ua 56.9 at tt and no load (CI on 2fc0081), open after three attempts: the drawn core takes 38.1 uA, 7.6 uA of it the switching of its extracted wiring; the gating saved 1.3 to 2.2 uA and the ramp 2.1 uA
    * - V4
      - At 50 uA the regulate run drooped 35 to 50 mV in the enable wait, ran a start-up burst, overshot to 2.837 V at ff_hot, and its window held four toggles. The 22 mV first toggle had no known cause.
      - The preset allows for the wait's droop and aims just above the trimmed part's trip point, and the pump's floating nodes start where a running pump leaves them. The 22 mV first toggle was the bench's start state (both flying nodes at 2.25 V). The window excludes the first toggle and holds at least eight intervals at full load, and the reenable rows run at 5 and 50 uA.
@@ -165,17 +165,17 @@ The first cut was read as netlists and waveforms against the specification and t
      - The no-load regulate run took 24.5 CPU minutes and set CI's wall time.
      - Costs measured with ngspice's counts (whole-macro-cost.md): the phase generator sets 94% of the iterations. The maximum step is set apart from the print step, runs start from the running state and stop after the last toggle that the window needs. Tolerances are unchanged.
      - CPU time of every whole-macro run, closing note of this work
-     - no-load run 12.1 CPU minutes (was 24.5), still over 10, and .ci/run 23 min 39 s on 8 cores (open)
+     - no-load run 741 CPU seconds (was 24.5 minutes), still over 10 minutes (open as cpu_time); .ci/run 19 min 51 s on 8 cores on 2fc0081, within 22 minutes
    * - V6
      - The crossings had been run for the pump only.
      - Every block's shortest bench at four crossings, outside CI (benches/crossings.toml, ``make crossings``).
      - crossings.md
-     - doubler and divider hold every row at every crossing; the phase generator and core ran on the rebuilt loop with the poly-line delay, which missed offset_settle there (-20.7 to -61.1 ns) and is no longer the design, so the core's crossings stand open
+     - every row holds at every crossing on the drawn core with the ramp (settle margin 0.8 to 2.3 ns) except cm_enable_settle at ss_cold_low, 582 ns, open as crossing_cm_settle
    * - V7
      - The settling margin was 1.49 ns at ss_cold before the wiring was drawn.
      - A first placement was extracted early (L 85 fF, Y 38 fF a side), the routing tidied, then the latch-node load fingers merged into fewer wider devices.
      - osloop on the extracted core (offset_settle, every corner)
-     - settle_margin_ns 9.70 / 10.01 / 12.59 (tt / ss_cold / ff_hot), extracted
+     - settle_margin_ns 11.11 / 10.71 / 8.40 (tt / ss_cold / ff_hot, CI on 2fc0081), extracted
    * - P1
      - Longer tracking alone leaves about 1.65 mV.
      - The budget carries each measured term. The latch pair and the cross-coupled PMOS are the largest left.
@@ -183,9 +183,9 @@ The first cut was read as netlists and waveforms against the specification and t
      - latch pair 0.75 mV, cross-coupled PMOS 0.76 mV, aux pair 0.57 mV (schematic, tt)
    * - P2
      - A 10 ns tracking delay from 19 more delay cells would add about 13 uA.
-     - Open. One res_high_po line (630 um) into one delay cell after the four gap cells gave the tracking interval, but its far end never settled, the latch phase went soft and the whole macro stopped regulating, so the eleven-cell chain is back (phasegen-tracking-line.md). The comparator's delayed latch phase keeps a 200 um line into one cell in place of four.
-     - ``signoff sim signoff/sugar_lift.toml phases --corner CORNER`` (tracking_ns), regulate
-     - with the line, tracking 7.98 / 10.94 / 5.73 ns (tt / ss_cold / ff_hot, schematic) and VOUT at 2.91 V at tt and 50 uA; with the chain, about 4.5 ns
+     - A poly line into one delay cell broke the whole macro, since its far end never settled (phasegen-tracking-line.md). The last seven cells are now one ramp: a small gate capacitor held at VDD and discharged by a mirrored copy of a local bias built like the core's, into a NOR whose threshold sits near the NMOS threshold, with feedback that pulls the ramp to VSS once it trips (phasegen-ramp-threshold.md). The whole-macro benches hold the step to 0.5 ns, because one longer step held the ramp's trip, the PHL edge and the latch's regeneration (phasegen-ramp-timestep.md).
+     - ``signoff sim signoff/sugar_lift.toml phases --corner CORNER`` (tracking_ns), regulate at every corner
+     - tracking_ns 8.18 / 9.80 / 8.43 (tt / ss_cold / ff_hot; 8.18 / 9.80 / 8.43 again in CI on 2fc0081) and 7.70 to 11.85 at the crossings; the whole macro regulates at every corner
    * - P3
      - From the regulated state the no-load run still needs about 250 periods, and a window that opens on the preset toggle would let the preset move ripple and duty.
      - The window excludes the first toggle, and the per-period cost was measured with ngspice's counts.
@@ -205,17 +205,17 @@ The first cut was read as netlists and waveforms against the specification and t
      - With the extracted wiring the rebuilt loop did not settle within the offset phase (settle_margin_ns -67.8 / -108.8 / -22.7 at tt / ss_cold / ff_hot), its held correction overshooting by 16 to 40%.
      - Latch-node capacitance cut at its source (fewer, wider load fingers) and the loop re-sized on the extracted core.
      - osloop on the extracted core
-     - settle_margin_ns 9.70 / 10.01 / 12.59, tracking_gain 4.10 / 4.00 / 3.66, extracted
+     - settle_margin_ns 11.11 / 10.71 / 8.40, tracking_gain 4.10 / 4.00 / 3.66, extracted (CI on 2fc0081)
    * - C2
      - The latch fired at about 55% of the front end's gain, because the slow tracking node ate the longer tracking interval.
-     - Open. Merging the load fingers shortened the tracking node's time constant, but the tracking interval is back to about 4.5 ns (P2).
+     - Merging the load fingers shortened the tracking node's time constant, and the ramp (P2) gives 8.2 to 9.8 ns of tracking.
      - offset
-     - offset_sigma not measured on the drawn core (V2)
+     - offset_sigma 2.98 mV with about 4.5 ns of tracking and 2.00 mV with the ramp, on the drawn core; open with V2
    * - C3
      - The loop and bias took 13.1 uA at tt, and the core 28.5 uA against the 16 uA budget.
-     - Open. Settling at ss_cold needed the 7.2 uA aux tail and the 2.4 uA sink.
-     - osloop core_idd_ua, regulate at no load
-     - core_idd_ua 38.3 / 29.5 / 48.9 (tt / ss_cold / ff_hot), extracted, open
+     - Open. Settling with 20 fF more on each loop node needs the 7.2 uA aux tail and the 2.4 uA sink, and no cut of the input or correction tail held at every corner (core-supply-current.md).
+     - osloop core_idd_ua, a scratch osloop with the added capacitors
+     - core_idd_ua 38.1 / 29.4 / 48.5 (tt / ss_cold / ff_hot, CI on 2fc0081), extracted, open
    * - C4
      - The aux outputs sat at 0.81 V at ss_cold, leaving 0.11 V of overdrive on the hold PMOS.
      - Larger sink on the common-mode midpoint, LVT hold PMOS.
@@ -223,6 +223,6 @@ The first cut was read as netlists and waveforms against the specification and t
      - outputs 0.97 V, 0.43 V overdrive (schematic)
    * - C5
      - With EN low a DC path ran from VDD through the load-off switch, a feedback resistor, a hold switch and its zero resistor into the clearing switch, 16.6 uA on the core at tt.
-     - The hold capacitors are equalized while ENA is low instead of cleared to VSS, so no path remains.
+     - The hold capacitors were equalized while ENA was low instead of cleared to VSS. They are now cleared again, with a PMOS switch that cuts the aux loads' common source while ENA is low, so no path remains.
      - a scratch EN-low deck at tt built from the osloop run folder, outside the project
-     - 19.8 uA before, 0.005 uA after, with the clock stopped
+     - 19.8 uA before, 0.005 uA after, with the clock stopped; 0.010 uA once the hold capacitors were cleared again behind the load switch (V1), the extra path not found (core-enable-common-mode.md)

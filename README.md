@@ -35,29 +35,30 @@ The whole macro is hand-written SPICE on the kit's devices and simulates in ngsp
 
 ## Results
 
-Every figure below is from the whole sign-off run in CI, `signoff run signoff/sugar_lift.toml` on a fresh clone of commit 5821472, at the specification's corners: tt (1.80 V, 27 C), ss_cold (ss, 1.62 V, -40 C, resistors and capacitors high) and ff_hot (ff, 1.98 V, 85 C, resistors and capacitors low). The core (comparator, offset loop and bias) is simulated from its drawn and extracted layout in every bench that holds it, and the doubler, the divider and the phase generator from their schematics with estimated wire loads. The noise figures are the same on the core alone in `signoff run signoff/core.toml`. Rows over their limit, and the offset sigma, are open items on the list in signoff/pending.
+Every figure below is from the whole sign-off run in CI, `signoff run signoff/sugar_lift.toml` on a fresh clone of commit 2fc0081, at the specification's corners: tt (1.80 V, 27 C), ss_cold (ss, 1.62 V, -40 C, resistors and capacitors high) and ff_hot (ff, 1.98 V, 85 C, resistors and capacitors low). The core (comparator, offset loop and bias) is simulated from its drawn and extracted layout in every bench that holds it, and the doubler, the divider and the phase generator from their schematics with estimated wire loads. The noise figures are the same on the core alone in `signoff run signoff/core.toml`. Rows over their limit are open items on the list in signoff/pending.
 
 | Figure | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| Mean output at the typical-trim code (10), 50 uA | 2.75 to 2.85 V | 2.791 | 2.782 | 2.794 |
-| Mean output at the typical-trim code (10), 5 uA | 2.75 to 2.85 V | 2.795 | 2.785 | 2.798 |
-| Ripple, 50 uA | at most 35 mV | 14.4 | 8.3 | 25.3 |
-| Ripple, 5 uA | at most 35 mV | 12.8 | 7.0 | 18.7 |
-| Share of decisions that pump, 50 uA | 1 to 90% | 29 | 46 | 22 |
-| Start-up to 2% of final, 50 uA | at most 5 us | 3.14 | 4.24 | 2.24 |
-| Supply current, no load | at most 45 uA | 58.6 |  |  |
-| Mean output from enable, code 8, 25 uA | 2.75 to 2.85 V | 2.828 |  |  |
-| Error after the production trim (code 10) | at most 20 mV | 6.9 |  |  |
+| Mean output at the typical-trim code (10), 50 uA | 2.75 to 2.85 V | 2.793 | 2.784 | 2.799 |
+| Mean output at the typical-trim code (10), 5 uA | 2.75 to 2.85 V | 2.798 | 2.791 | 2.804 |
+| Ripple, 50 uA | at most 35 mV | 17.0 | 10.6 | 25.9 |
+| Ripple, 5 uA | at most 35 mV | 13.1 | 7.1 | 18.9 |
+| Share of decisions that pump, 50 uA | 1 to 90% | 29 | 50 | 23 |
+| Start-up to 2% of final, 50 uA | at most 5 us | 3.09 | 4.24 | 2.34 |
+| Supply current, no load | at most 45 uA | 56.9 |  |  |
+| Mean output from enable, code 8, 25 uA | 2.75 to 2.85 V | 2.832 |  |  |
+| Error after the production trim (code 10) | at most 20 mV | 4.7 |  |  |
 | Comparator input-referred noise (.noise estimate) | at most 0.8 mV | 0.26 | 0.22 | 0.31 |
-| Kickback at TAP | at most 5 mV | 2.02 | 1.53 | 2.52 |
-| Offset phase left after the loop settles to 1% | at least 0 ns | 9.70 | 10.01 | 12.59 |
+| Comparator offset after cancellation, sigma of 30 seeds | at most 1.5 mV | 2.00 |  |  |
+| Kickback at TAP | at most 5 mV | 0.41 | 0.33 | 0.60 |
+| Offset phase left after the loop settles to 1% | at least 0 ns | 11.11 | 10.71 | 8.40 |
 | Tracking gain of the comparator front end | 3 to 6 | 4.10 | 4.00 | 3.66 |
-| Hold capacitors' common mode settled after ENA | at most 400 ns | 586 | 308 | 588 |
-| Re-enable overshoot, 5 uA | at most 50 mV | 9.4 | 0.0 | 18.4 |
-| Re-enable overshoot, 50 uA | at most 50 mV | 3.6 | 0.0 | 11.0 |
-| Power efficiency, 50 uA (stretch) | at least 65% | 44.7 |  |  |
+| Hold capacitors' common mode settled after ENA | at most 400 ns | 190 | 247 | 142 |
+| Re-enable overshoot, 5 uA | at most 50 mV | 4.0 | 0.0 | 12.6 |
+| Re-enable overshoot, 50 uA | at most 50 mV | 0.0 | 0.0 | 9.6 |
+| Power efficiency, 50 uA (stretch) | at least 65% | 44.5 |  |  |
 
-The comparator offset after cancellation (at most 1.5 mV sigma over 30 fixed seeds) is not measured on the drawn core: 7 of the 30 seeds trip beyond the offset bench's search range of ±7.9 mV and the other 23 lie between -2.93 and +6.97 mV (doc/notes/core-offset-residual.md). The drawn core trips high, so the production trim moves the typical-trim code from 8 to 10. With the noise of the hold capacitors' kT/C and of the sampled input added, the noise estimate is 0.51 / 0.46 / 0.56 mV.
+The comparator offset after cancellation reads 2.00 mV sigma over the 30 fixed seeds on the drawn core (mean +2.65 mV), against 1.5 mV, and stays open with its attempts (doc/notes/core-offset-residual.md). The drawn core trips high, so the production trim moves the typical-trim code from 8 to 10. With the noise of the hold capacitors' kT/C and of the sampled input added, the noise estimate is 0.51 / 0.46 / 0.56 mV. The comparator's tracking interval comes from one current-starved ramp in the phase generator (8.2 / 9.8 / 8.4 ns at tt / ss_cold / ff_hot, doc/phasegen.md), and the whole-macro benches hold the time step to 0.5 ns so that the latch's decision does not follow the step.
 
 The decision noise does not appear in the transient runs, which are noiseless. Its share of the ripple is estimated from the noise figure: 0.56 mV rms at TAP (ff_hot, with the sampled terms) is 1.31 mV rms at VOUT, which spreads the trip level by about ±3.9 mV (±3 sigma) on top of the transient ripple.
 
@@ -77,7 +78,7 @@ Other targets:
 |---|---|
 | `make layout` | draws the core in Magic (layout/core.tcl) and writes build/core.gds |
 | `make plots` | draws doc/core.png from the built GDS |
-| `make regulate-all` | every operating point of the regulate bench that the sign-off runs, about an hour of CPU |
+| `make regulate-all` | every operating point of the regulate bench that the sign-off runs, about half an hour of CPU (29 minutes in CI on 2fc0081) |
 | `make crossings` | each block's shortest bench at the four crossings of the specification's ranges (doc/notes/crossings.md), outside CI |
 | `make trim` | the production trim at typical on the drawn core, which writes the typical-trim code to trim/typical_trim.spice |
 | `make signoff` | both sign-offs, the drawn core's and the whole macro's |
