@@ -15,9 +15,9 @@ rref VREFSRC VREF 5k
 
 * search on the tap: after each decision the tap network steps toward the trip point, by 8 mV
 * at first and by 0.55 of the last step every period, which covers +-17 mV in seven steps.
-* The steps shrink slower than halving because the kickback left on TAP (30 kOhm and 1.75 pF,
-* about 50 ns) shifts each reading by a few tenths of a millivolt, and a halving search then
-* cannot come back across the trip point.
+* The steps shrink slower than halving because the readings came out up to 10% short of the
+* steps, likely from the kickback left on TAP (30 kOhm and 1.75 pF, about 50 ns), and a halving
+* search then cannot come back across the trip point.
 * Every node of the network moves with the search, so the tap follows at once and the core
 * still sees 30 kOhm and 1.75 pF.
 vwin WIN 0 PULSE(0 1 277n 0.1n 0.1n 3.8n 50n)

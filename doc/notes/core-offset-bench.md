@@ -10,6 +10,6 @@ Shown by `signoff sim signoff/sugar_lift.toml offset --corner tt --samples 2`, w
 
 ## Wider search on the drawn core
 
-On the drawn core 7 of the 30 samples tripped beyond the search's 7.9 mV, so offset_sigma could not be measured. Starting the halving search at 8 mV did not mend it. Three samples then failed the 0.5 mV bracket (-0.57 mV low against 0.49 mV high in sample 5), because the steps down came out about 10% smaller than the steps up, and a halving search whose first step is a little long can never come back across the trip point. The kickback that the 30 kOhm and 1.75 pF tap network carries from one period to the next (about 50 ns) shifts each reading by a few tenths of a millivolt. Its steps ran 8.0 mV up and then 3.64, 1.76, 0.87, 0.43 and 0.22 mV down in sample 14. The search now shrinks each step to 0.55 of the last one, starting at 8 mV, so the steps left always add up to more than the last one taken, and seven steps cover +-17 mV and end with a 0.22 mV step. The deck runs 622 ns instead of 522 ns, about 85 s of CPU a sample on the drawn core. Every one of the 30 samples now gives a figure, and the 27 that the old search also measured moved by at most 0.21 mV.
+On the drawn core 7 of the 30 samples tripped beyond the search's 7.9 mV, so offset_sigma could not be measured. Starting the halving search at 8 mV did not mend it. Three samples then failed the 0.5 mV bracket (-0.57 mV low against 0.49 mV high in sample 5), because the steps down came out about 10% smaller than the steps up, and a halving search whose first step is a little long can never come back across the trip point. The cause of the shortfall was not isolated. The kickback that the 30 kOhm and 1.75 pF tap network carries from one period to the next (about 50 ns) is the likely one, since it would shift each reading by a few tenths of a millivolt. The steps ran 8.0 mV up and then 3.64, 1.76, 0.87, 0.43 and 0.22 mV down in sample 14. The search now shrinks each step to 0.55 of the last one, starting at 8 mV, so the steps left always add up to more than the last one taken, and seven steps cover +-17 mV and end with a 0.22 mV step. The deck runs 622 ns instead of 522 ns, about 80 s a sample on the drawn core (30 samples in about 20 minutes on two cores). Every one of the 30 samples now gives a figure, and the 27 that the old search also measured moved by at most 0.21 mV.
 
 Shown by `signoff sim signoff/sugar_lift.toml offset --corner tt -j 2` with each search (30 samples each): sigma 2.98 mV, mean 2.96 mV, from -3.40 to 8.17 mV with the slower search.
