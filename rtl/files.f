@@ -1,0 +1,2 @@
+rtl/sim/kit_cells.v
+rtl/phasegen_logic.sv

@@ -1,0 +1,14 @@
+// Behavioural models of the kit cells that rtl/ instantiates, for simulation only
+
+module sky130_fd_sc_hd__clkinv_2 (input A, output Y);
+    assign Y = !A;
+endmodule
+
+// Latch transparent while CLK is low, ANDed with CLK
+module sky130_fd_sc_hd__dlclkp_1 (input CLK, input GATE, output GCLK);
+    reg enable;
+    always @(CLK or GATE)
+        if (!CLK)
+            enable <= GATE;
+    assign GCLK = CLK & enable;
+endmodule
