@@ -2,13 +2,21 @@
 
 CONFIG := signoff/sugar_lift.toml
 
-.PHONY: all test regulate regulate-all crossings trim signoff layout plots
+.PHONY: all test flow netlists regulate regulate-all crossings trim signoff layout plots
 
 all: test
 
 # the project's own tests
 test:
 	tclsh tests/run.tcl
+
+# the phase generator's logic through the OpenROAD flow, to build/flow
+flow:
+	tclsh flow/flow.tcl
+
+# cells/phasegen.spice from the flow's routed netlist and the hand-written timing stage
+netlists: flow
+	tclsh flow/netlist.tcl
 
 # the whole macro regulating at typical and full load, a few CPU minutes
 regulate: layout
