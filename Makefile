@@ -2,7 +2,7 @@
 
 CONFIG := signoff/sugar_lift.toml
 
-.PHONY: all test flow netlists regulate regulate-all crossings trim signoff layout plots
+.PHONY: all test flow netlists netlists-check regulate regulate-all crossings trim signoff layout plots
 
 all: test
 
@@ -17,6 +17,10 @@ flow:
 # cells/phasegen.spice from the flow's routed netlist and the hand-written timing stage
 netlists: flow
 	tclsh flow/netlist.tcl
+
+# fails when the committed cells/phasegen.spice is not what the flow gives now
+netlists-check: flow
+	tclsh flow/netlist.tcl check
 
 # the whole macro regulating at typical and full load, a few CPU minutes
 regulate: layout

@@ -1,5 +1,6 @@
 # Phase generator logic in Icarus: the reset test
-#   tclsh benches/logic.tcl
+#   tclsh benches/logic.tcl                 on the RTL
+#   tclsh benches/logic.tcl gate NETLIST    on a netlist of kit cells, with the kit's models
 set root [file dirname [file dirname [file normalize [info script]]]]
 cd $root
 
@@ -40,9 +41,17 @@ proc rtl_sources {} {
     return $sources
 }
 
+# The kit's functional models, without timing, for a netlist from the flow
+proc gate_sources {netlist} {
+    global env
+    set models [file join $env(PDK_ROOT) sky130A libs.ref sky130_fd_sc_hd verilog]
+    return [list -DFUNCTIONAL -DUNIT_DELAY=#1 [file join $models primitives.v] \
+        [file join $models sky130_fd_sc_hd.v] $netlist]
+}
+
 # reset test, every output known from reset on
-proc reset_test {} {
-    set output [simulate logic_reset [list {*}[rtl_sources] benches/logic_reset.sv]]
+proc reset_test {sources} {
+    set output [simulate logic_reset [list {*}$sources benches/logic_reset.sv]]
     foreach line [split $output \n] {
         if {![regexp {^\w+ = } $line]} {
             puts $line
@@ -52,7 +61,16 @@ proc reset_test {} {
     puts "unknown_outputs = $unknown"
 }
 
-if {[catch {reset_test} message]} {
+if {[catch {
+    if {[lindex $argv 0] eq "gate"} {
+        if {[llength $argv] != 2 || ![file exists [lindex $argv 1]]} {
+            error "usage: tclsh benches/logic.tcl gate NETLIST, with an existing netlist"
+        }
+        reset_test [gate_sources [file normalize [lindex $argv 1]]]
+    } else {
+        reset_test [rtl_sources]
+    }
+} message]} {
     puts stderr "logic bench: $message"
     exit 1
 }

@@ -48,6 +48,20 @@ foreach corner $corners {
 }
 set elapsed [expr {[clock seconds] - $start}]
 
+# reset test on the routed netlist
+# The flow's figures stand only for a netlist that still comes out of reset, so an unknown
+# output here fails the run.
+set netlist [file join [dict get $settings RESULTS_DIR] 6_final.v]
+if {[catch {exec tclsh [file join $root benches logic.tcl] gate $netlist 2>@1} reset]
+        || ![regexp -line {^unknown_outputs = (\d+)$} $reset -> unknown]} {
+    puts stderr "flow: the reset test on the routed netlist did not run\n$reset"
+    exit 1
+}
+if {$unknown > 0} {
+    puts stderr "flow: $unknown unknown outputs in the reset test on the routed netlist"
+    exit 1
+}
+
 proc slurp {path} {
     set channel [open $path]
     set text [read $channel]
@@ -63,6 +77,7 @@ if {[catch {
     exit 1
 }
 puts "flow and timing took $elapsed s"
+puts "gate_unknown_outputs = $unknown"
 dict for {name value} $figures {
     puts "$name = $value"
 }
