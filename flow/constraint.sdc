@@ -24,6 +24,10 @@ set_false_path -from [get_ports en]
 set_load 0.032 [get_ports ena]
 set_load 0.020 [get_ports {pha phb}]
 
+# The doubler transfers less charge a toggle on slow pump phases. An and2_2 gives them
+# 0.25 ns at the slow corner, and an and2_1 0.44 ns.
+set_max_transition 0.3 [get_ports {pha phb}]
+
 # The phases must follow their clock edge within 5 ns, so the doubler has the rest of the
 # half period for its transfer.
 set_output_delay -clock clk 0 [get_ports {ena pha phb}]

@@ -12,4 +12,5 @@ puts $report "corner $env(FLOW_CORNER)"
 close $report
 report_worst_slack -max -digits 3 >> $env(FLOW_REPORT)
 report_worst_slack -min -digits 3 >> $env(FLOW_REPORT)
+report_check_types -max_slew -max_capacitance -violators >> $env(FLOW_REPORT)
 check_setup -verbose -unconstrained_endpoints -no_clock -loops -multiple_clock >> $env(FLOW_REPORT)

@@ -93,8 +93,10 @@ module phasegen_logic (
     end
 
     // pump phases
+    // The doubler transfers less charge a toggle on slow phase edges, and the flow would
+    // drive them from an and2_1 and a nor2_1, so both are kit and2_2 cells.
     assign toggled = tog_fall ^ tog_rise;
-    assign pha = toggled & ena;
-    assign phb = !toggled & ena;
+    sky130_fd_sc_hd__and2_2 phadrv (.A(toggled), .B(ena), .X(pha));
+    sky130_fd_sc_hd__and2_2 phbdrv (.A(!toggled), .B(ena), .X(phb));
 
 endmodule

@@ -4,6 +4,10 @@ module sky130_fd_sc_hd__clkinv_2 (input A, output Y);
     assign Y = !A;
 endmodule
 
+module sky130_fd_sc_hd__and2_2 (input A, input B, output X);
+    assign X = A & B;
+endmodule
+
 // Latch transparent while CLK is low, ANDed with CLK
 module sky130_fd_sc_hd__dlclkp_1 (input CLK, input GATE, output GCLK);
     reg enable;
