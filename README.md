@@ -2,7 +2,7 @@
 
 sugar-lift is a regulated charge-pump doubler, a hard macro for the SkyWater SKY130 process. It makes a 2.80 V rail for a microcontroller's 3 V-class analog peripherals from the 1.62 to 1.98 V core supply, trimmed to ±50 mV with at most 35 mV of ripple, for loads up to 50 uA from -40 to 85 C. A clocked comparator compares a divided copy of the output with the 1.20 V reference once every 20 MHz clock period and lets the doubler make one charge transfer when the output is low (pulse skipping). The comparator cancels its own offset in an offset phase before every tracking phase, so a trim made at one corner holds at every corner.
 
-The whole macro is hand-written SPICE on the kit's devices and simulates in ngspice as transistors, the phase generator included (kit standard cells, simulated from the kit's SPICE).
+The whole macro is SPICE on the kit's devices and simulates in ngspice as transistors, the phase generator included. Its sequencing logic is SystemVerilog (rtl/phasegen_logic.sv) that the OpenROAD flow synthesises, places and routes, and cells/phasegen.spice is generated from the routed netlist beside the hand-written stages that set the phase timing (doc/phasegen.md). Everything else is hand-written.
 
 ## Block diagram
 
@@ -76,6 +76,8 @@ Other targets:
 
 | Target | What it does |
 |---|---|
+| `make flow` | takes the phase generator's logic through the OpenROAD flow (flow/flow.tcl) into build/flow, about a minute |
+| `make netlists` | the flow, then cells/phasegen.spice from its routed netlist (flow/netlist.tcl) |
 | `make layout` | draws the core in Magic (layout/core.tcl) and writes build/core.gds |
 | `make plots` | draws doc/core.png from the built GDS |
 | `make regulate-all` | every operating point of the regulate bench that the sign-off runs, about half an hour of CPU (29 minutes in CI on 2fc0081) |
@@ -85,7 +87,7 @@ Other targets:
 
 ## Tools
 
-The project needs the `signoff` command, the sign-off tool installed on the design machines, together with ngspice 45, Magic, Netgen, KLayout, Tcl 8.6 and the sky130A kit under `$PDK_ROOT`. `signoff run signoff/sugar_lift.toml` simulates every bench at the typical, slow-cold and fast-hot corners, with the core extracted from its layout, and holds each figure to the specification. `signoff run signoff/core.toml` checks the drawn core alone: DRC in the kit's KLayout deck and in Magic, LVS against cells/core.spice, and the noise row on the extracted core. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the open list in signoff/pending, which CI prints.
+The project needs the `signoff` command, the sign-off tool installed on the design machines, together with ngspice 45, Magic, Netgen, KLayout, Tcl 8.6, Icarus Verilog, the OpenROAD flow scripts under `$FLOW_HOME` (with Yosys and OpenROAD) and the sky130A kit under `$PDK_ROOT`. `signoff run signoff/sugar_lift.toml` simulates every bench at the typical, slow-cold and fast-hot corners, with the core extracted from its layout, and holds each figure to the specification. `signoff run signoff/core.toml` checks the drawn core alone: DRC in the kit's KLayout deck and in Magic, LVS against cells/core.spice, and the noise row on the extracted core. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the open list in signoff/pending, which CI prints.
 
 ## The drawn core
 
@@ -97,9 +99,11 @@ The comparator, the offset-cancellation loop and the bias are drawn by layout/co
 
 | Folder | Contents |
 |---|---|
-| cells/ | one hand-written SPICE subcircuit a file; cells/sugar_lift.spice only wires the blocks |
+| cells/ | one SPICE subcircuit a file, hand-written except cells/phasegen.spice; cells/sugar_lift.spice only wires the blocks |
+| rtl/ | the phase generator's sequencing logic in SystemVerilog, and simulation models of the kit cells that it instantiates |
+| flow/ | the OpenROAD flow's settings, constraints and scripts, and the generator of cells/phasegen.spice |
 | layout/ | the core's layout script for Magic, its placement, netlist reader and picture script |
-| benches/ | plain ngspice testbenches, one for each figure group |
+| benches/ | plain ngspice testbenches, one for each figure group, and the logic's Icarus bench |
 | measure/ | Tcl that reads the whole-macro records and gives their figures |
 | trim/ | the production trim procedure in Tcl and the generated typical-trim include |
 | signoff/ | the sign-off configuration, the locked limits and the open list |

@@ -1,6 +1,6 @@
 # Phase generator
 
-The phase generator (cells/phasegen.spice) is built from sky130_fd_sc_hd cells and one small analog stage, the tracking ramp. It makes the comparator's offset and latch phases from CLK, runs the enable sequence, and turns the comparator's decision into pump toggles on PHA and PHB. The logic is kept as a synthesis tool would write it (flip-flops, clock gates, gates and delay cells), so it can be replaced by the OpenROAD flow's netlist later without changing its ports or its behaviour. The ramp stays a hand-written stage beside it.
+The phase generator (cells/phasegen.spice) is built from sky130_fd_sc_hd cells and one small analog stage, the tracking ramp. It makes the comparator's offset and latch phases from CLK, runs the enable sequence, and turns the comparator's decision into pump toggles on PHA and PHB. The sequencing logic is SystemVerilog (rtl/phasegen_logic.sv) that the OpenROAD flow synthesises, places and routes, while the stages that set analog intervals stay hand-written kit cells (cells/phasegen_timing.spice). cells/phasegen.spice is generated from the two by `make netlists`, so edit the RTL or the timing stages and regenerate it, never the other way round.
 
 ## Ports
 
@@ -80,7 +80,7 @@ A three-bit counter on the CLK rise sets wait_done on the eighth rise after ENA,
 
 | Register | Clock | Reset | Function |
 |---|---|---|---|
-| sync1, ena_q | gclk_wait | EN | enable synchroniser |
+| sync1, ena | gclk_wait | EN | enable synchroniser |
 | ena_fall | gclk_flag | EN | ENA retimed, resets the rising-edge registers |
 | count0..count2, wait_done | gclk_wait | ena_fall | eight-period enable wait |
 | wait_fall | gclk_flag | ENA | wait_done retimed for the rising-edge gate |
@@ -94,7 +94,7 @@ Every register runs from one of four dlclkp_1 clock gates. The gates on clk_buf 
 
 | Gate | Clock | Enable | Registers | Stops |
 |---|---|---|---|---|
-| xcgwait (gclk_wait) | clk_buf | NOT wait_done | sync1, ena_q, count0..count2, wait_done | at the CLK rise after wait_done is set |
+| xcgwait (gclk_wait) | clk_buf | NOT wait_done | sync1, ena, count0..count2, wait_done | at the CLK rise after wait_done is set |
 | xcgflag (gclk_flag) | clk_n | NOT flag | ena_fall, wait_fall, flag | at the CLK fall after the flag is set |
 | xcgfall (gclk_fall) | clk_n | DEC AND wait_done | tog_fall | in every period whose decision is skipped |
 | xcgrise (gclk_rise) | clk_buf | DEC AND wait_fall AND NOT flag | tog_rise | except in the start-up burst |
@@ -115,6 +115,57 @@ Two of the clock gates drive the toggle flip-flops. The falling-edge gate is clo
 | DEC high, flag set | one, at the CLK fall |
 
 For example, a re-enable with VOUT still charged sees DEC low at its first decision after the wait, sets the flag at once and never bursts. With EN low, PHA and PHB are both low. PHB rises with ENA, which puts the doubler in its first state. That edge is not counted as a toggle, since PHA does not move, but the doubler can make one transfer on it at the start of the wait.
+
+## Synthesised logic and hand-placed stages
+
+| Part | Source | Why |
+|---|---|---|
+| enable synchroniser, ena_fall, wait counter, flag, wait_fall, the four clock gates, the toggle flip-flops, the PHA and PHB gates | rtl/phasegen_logic.sv, through the flow | ordinary sequential logic, which the flow times at the slow and fast corners |
+| clock buffer (clkbuf_4), the four gap cells, the tracking ramp, the PHL and PHOS gates with their drivers and complements | cells/phasegen_timing.spice, hand-written | they set the gap, the tracking interval, the non-overlap and the pair skew, which the flow cannot see, and a resizer would change them |
+
+The clock gates, the clock inverter and the two pump-phase gates are kit cells instantiated by name in the RTL, so the flow keeps them as written. rtl/sim/kit_cells.v models them for Icarus, and rtl/files.f lists what `iverilog -g2012 -f rtl/files.f` compiles from the repository root. The pump phases are and2_2 cells because the doubler transfers less charge a toggle on slower edges. The flow's own choice (an and2_1 for PHA and a nor2_1 for PHB, 0.44 and 0.84 ns edges at the slow corner) lowered the step per toggle from 11.0 to 10.6 mV and raised the ripple at tt and 50 uA from 17.0 to 18.7 mV (see the note Phase generator: slow pump phases from the flow). The timing stage's clkbuf_4 drives the logic's clk pin, so clk_buf now feeds seven pins, four of them in the logic.
+
+`make flow` runs flow/flow.tcl, which takes the RTL through the stock flow for sky130hd (flow/config.mk, flow/constraint.sdc, work folder build/flow), times the routed database one Liberty corner at a time (flow/timing.tcl), and runs the reset test on the routed netlist with the kit's Verilog models. It prints the worst setup and hold slack over the two corners and the violations left by the detailed router, and it fails on an unconstrained endpoint, a slew or capacitance violation, or an unknown output of the routed netlist. The corners are ss at -40 C and 1.60 V and ff at -40 C and 1.95 V, with every delay derated by 5% in the direction that hurts.
+
+| Constraint | Value | Reason |
+|---|---|---|
+| CLK | 50 ns, both edges | the falling-edge registers and gates run from the clock inverter |
+| DEC | 7 to 17 ns after the CLK rise | the set-reset latch changes about 12 ns after the CLK rise at tt (regulate record), after the tracking interval, which is 7.7 to 11.9 ns over the corners and crossings; it holds until the next latch phase |
+| EN | false path | it only resets the synchroniser, whose outputs release every other reset in step with CLK, and those releases are timed as recovery and removal |
+| ENA, PHA, PHB | within 5 ns of their clock edge, 32, 20 and 20 fF | the doubler keeps the rest of the half period for its transfer |
+| PHA, PHB edges | at most 0.3 ns | what an and2_2 gives at the slow corner |
+
+The clock nets hold about ten pins within 50 um, so the flow builds no clock tree and puts no buffers on the ports (see the note Phase generator: the flow's clock tree and port buffers). Every clock-gate enable, both pump gates among them, has its setup and hold checked against its own gate's clock edge, and the worst of them is 0.31 ns of hold at the fast corner (cgflag).
+
+| Figure | Value | Corner |
+|---|---|---|
+| setup_slack_ns | 2.533 | slow (the 5 ns output budget of PHA and PHB) |
+| hold_slack_ns | 0.164 | fast |
+| route_violations | 0 | |
+| cells | 37, with no clock buffer | |
+| run time | about 60 s on one core, timing and reset test included | |
+
+These come from `signoff sim signoff/sugar_lift.toml flow --corner tt` (the same as `tclsh flow/flow.tcl`). Two runs gave the same routed netlist.
+
+`make netlists` runs the flow and then flow/netlist.tcl, which reads the routed netlist (6_final.v), writes one X line a cell in the kit's SPICE pin order with VPWR and VPB on VDD and VGND and VNB on VSS, leaves out cells without signal pins (the flow's netlist holds none), and copies the body of cells/phasegen_timing.spice in with its own net names. Each logic net gets its wire capacitance from the flow's parasitics (6_final.spef, 0.1 to 6.9 fF a net), and the ports get the earlier estimates for the wiring outside the block. Nets keep the flow's names (count[0] becomes count0), except three that the phase bench probes, which are named after the clock-gate pin that they feed: wait_done_n (cgwait/GATE), flag_n (cgflag/GATE) and clk_n (cgflag/CLK). CI runs `make netlists-check`, which regenerates the file under build/flow and fails when it differs from the committed one.
+
+The phase bench on the generated netlist gives the same figures as the hand-placed netlist within a few picoseconds, since the stages that set them are unchanged.
+
+| Figure | tt, before | tt, generated | ss_cold, before | ss_cold, generated | ff_hot, before | ff_hot, generated |
+|---|---|---|---|---|---|---|
+| offset_phase_ns | 23.01 | 23.02 | 22.75 | 22.77 | 23.59 | 23.60 |
+| tracking_ns | 8.18 | 8.18 | 9.80 | 9.81 | 8.43 | 8.42 |
+| gap_ns | 2.01 | 2.01 | 2.23 | 2.23 | 1.43 | 1.43 |
+| pair_skew_ns | 0.07 | 0.07 | 0.13 | 0.13 | 0.06 | 0.06 |
+| delay_cell_ns | 0.405 | 0.407 | 0.330 | 0.336 | 0.295 | 0.296 |
+| ramp_rail_mv | 0.10 | 0.09 | 0.04 | 0.04 | 0.16 | 0.16 |
+| wait_periods | 8 | 8 | 8 | 8 | 8 | 8 |
+| sequence_errors | 0 | 0 | 0 | 0 | 0 | 0 |
+| gate_hold_ns | 0.40 | 0.39 | 0.67 | 0.66 | 0.31 | 0.30 |
+
+The generated columns come from `signoff sim signoff/sugar_lift.toml phases --corner CORNER -j 1` on the netlist with the and2_2 pump gates, the earlier ones from the tables above.
+
+On the whole macro the generated netlist regulates as the hand-placed one did. At tt and 50 uA, `signoff sim signoff/sugar_lift.toml regulate --corner tt --at iload=50u -j 1` reads 2.7929 V, 17.58 mV of ripple, 29.27% duty, one toggle a pump and 174.65 uA from VDD, against 2.7927 V, 17.03 mV, 29.27%, 1 and 174.13 uA for the hand-placed netlist in the same command on a scratch copy of the project. The extra 0.5 uA is mostly the second clkinv_2 that the flow clones onto clk_buf, and the ripple difference is one pumping decision that falls a period later (see the note Phase generator: slow pump phases from the flow). Start-up at tt and 50 uA (`signoff sim signoff/sugar_lift.toml startup --corner tt -j 1`) takes 3.087 us, against 3.09 us in CI on 2fc0081. The whole-macro benches at the other corners were not run on the generated netlist here.
 
 ## Supply current and simulation cost
 
@@ -182,4 +233,4 @@ Every figure of this page from benches/phases.sp comes from `signoff sim signoff
 
 In scratch runs at tt the check caught three planted faults, each applied to a copy. With the flag left out of the rising-edge gate, five windows after the flag read two toggles for one. With the wait ending one period early, wait_periods read 7 and the last wait decision of each enable read two toggles for none. With the sequence gate of the falling-edge registers enabled by NOT wait_done (one enable for both sequence gates), that gate stopped before wait_fall was set, and the three burst windows read one toggle for two.
 
-Nets that a bench may probe, under the instance (for example v(xdut.xphasegen.wait_done) in a whole-macro bench), are clk_buf, clk_n, clk_gap, ramp, ramp_bias, ramp_trip, clk_late_n, clk_late, ena_q, ena_fall, count0..count2, wait_done, wait_done_n, wait_fall, flag, flag_n, gate_fall, gate_rise, gclk_wait, gclk_flag, gclk_fall, gclk_rise, tog_fall and tog_rise.
+Nets that a bench may probe, under the instance (for example v(xdut.xphasegen.wait_done) in a whole-macro bench), are clk_buf, clk_n, clk_gap, ramp, ramp_bias, ramp_trip, clk_late_n, clk_late, ena_fall, count0..count2, wait_done, wait_done_n, wait_fall, flag, flag_n, gate_fall, gate_rise, gclk_wait, gclk_flag, gclk_fall, gclk_rise, tog_fall and tog_rise. Other nets of the logic carry the flow's names, which can change with any run of the flow.
