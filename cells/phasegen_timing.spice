@@ -2,7 +2,7 @@
 .subckt phasegen_timing VDD VSS CLK ENA clk_buf PHOS PHOSB PHL PHLB
 
 * clock buffer
-xclkbuf CLK VSS VSS VDD VDD clk_buf sky130_fd_sc_hd__clkbuf_4 $ logic clock pin and the stages below
+xclkbuf CLK VSS VSS VDD VDD clk_buf sky130_fd_sc_hd__clkbuf_4 $ seven pins, four of them in the logic
 
 * tracking delay
 * Four cells set the non-overlap gap (clk_gap), and one current-starved ramp sets the rest. The

@@ -7,7 +7,7 @@ export PLATFORM = sky130hd
 export VERILOG_FILES = $(PROJECT_ROOT)/rtl/phasegen_logic.sv
 export SDC_FILE = $(PROJECT_ROOT)/flow/constraint.sdc
 
-# slow and fast corners of the kit's Liberty, ends of the specification's range
+# slow and fast corners, the kit's views nearest the cold ends of the supply range
 KIT_LIB = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
 export CORNERS = slow fast
 export SLOW_LIB_FILES = $(KIT_LIB)/sky130_fd_sc_hd__ss_n40C_1v60.lib

@@ -125,7 +125,7 @@ For example, a re-enable with VOUT still charged sees DEC low at its first decis
 
 The clock gates, the clock inverter and the two pump-phase gates are kit cells instantiated by name in the RTL, so the flow keeps them as written. rtl/sim/kit_cells.v models them for Icarus, and rtl/files.f lists what `iverilog -g2012 -f rtl/files.f` compiles from the repository root. The pump phases are and2_2 cells because the doubler transfers less charge a toggle on slower edges. The flow's own choice (an and2_1 for PHA and a nor2_1 for PHB, 0.44 and 0.84 ns edges at the slow corner) lowered the step per toggle from 11.0 to 10.6 mV and raised the ripple at tt and 50 uA from 17.0 to 18.7 mV (see the note Phase generator: slow pump phases from the flow). The timing stage's clkbuf_4 drives the logic's clk pin, so clk_buf now feeds seven pins, four of them in the logic.
 
-`make flow` runs flow/flow.tcl, which takes the RTL through the stock flow for sky130hd (flow/config.mk, flow/constraint.sdc, work folder build/flow), times the routed database one Liberty corner at a time (flow/timing.tcl), and runs the reset test on the routed netlist with the kit's Verilog models. It prints the worst setup and hold slack over the two corners and the violations left by the detailed router, and it fails on an unconstrained endpoint, a slew or capacitance violation, or an unknown output of the routed netlist. The corners are ss at -40 C and 1.60 V and ff at -40 C and 1.95 V, with every delay derated by 5% in the direction that hurts.
+`make flow` runs flow/flow.tcl, which takes the RTL through the stock flow for sky130hd (flow/config.mk, flow/constraint.sdc, work folder build/flow), times the routed database one Liberty corner at a time (flow/timing.tcl), and runs the reset test on the routed netlist with the kit's Verilog models. It prints the worst setup and hold slack over the two corners and the violations left by the detailed router, and it fails on an unconstrained endpoint, a slew or capacitance violation, or an unknown output of the routed netlist. The corners are ss at -40 C and 1.60 V and ff at -40 C and 1.95 V, with every delay derated by 5% in the direction that hurts. They bind at both ends, since the kit's hot views of the same netlist (ss at 100 C and 1.60 V, ff at 100 C and 1.95 V) gave 2.666 ns of setup and 0.172 ns of hold slack against 2.533 and 0.164 ns.
 
 | Constraint | Value | Reason |
 |---|---|---|
