@@ -165,7 +165,7 @@ The phase bench on the generated netlist gives the same figures as the hand-plac
 
 The generated columns come from `signoff sim signoff/sugar_lift.toml phases --corner CORNER -j 1` on the netlist with the and2_2 pump gates, the earlier ones from the tables above.
 
-On the whole macro the generated netlist regulates as the hand-placed one did. At tt and 50 uA, `signoff sim signoff/sugar_lift.toml regulate --corner tt --at iload=50u -j 1` reads 2.7929 V, 17.58 mV of ripple, 29.27% duty, one toggle a pump and 174.65 uA from VDD, against 2.7927 V, 17.03 mV, 29.27%, 1 and 174.13 uA for the hand-placed netlist in the same command on a scratch copy of the project. The extra 0.5 uA is mostly the second clkinv_2 that the flow clones onto clk_buf, and the ripple difference is one pumping decision that falls a period later (see the note Phase generator: slow pump phases from the flow). Start-up at tt and 50 uA (`signoff sim signoff/sugar_lift.toml startup --corner tt -j 1`) takes 3.087 us, against 3.09 us in CI on 2fc0081. The whole-macro benches at the other corners were not run on the generated netlist here.
+On the whole macro the generated netlist regulates as the hand-placed one did. At tt and 50 uA, `signoff sim signoff/sugar_lift.toml regulate --corner tt --at iload=50u -j 1` reads 2.7929 V, 17.58 mV of ripple, 29.27% duty, one toggle a pump and 174.65 uA from VDD, against 2.7927 V, 17.03 mV, 29.27%, 1 and 174.13 uA for the hand-placed netlist in the same command on a scratch copy of the project. The extra 0.5 uA is mostly the second clkinv_2 that the flow clones onto clk_buf, and the ripple difference is one pumping decision that falls a period later (see the note Phase generator: slow pump phases from the flow). Start-up at tt and 50 uA (`signoff sim signoff/sugar_lift.toml startup --corner tt -j 1`) takes 3.087 us, against 3.09 us in CI on 2fc0081. At ss_cold, `signoff sim signoff/sugar_lift.toml startup --corner ss_cold -j 1` takes 4.241 us against 4.24 us, and at ff_hot and 5 uA, `signoff sim signoff/sugar_lift.toml regulate --corner ff_hot --at iload=5u -j 1` reads 2.8035 V and 19.03 mV against 2.804 V and 18.9 mV (both in CI on 2fc0081). No other whole-macro run was made on the generated netlist.
 
 ## Supply current and simulation cost
 
