@@ -2,7 +2,7 @@
 
 CONFIG := signoff/sugar_lift.toml
 
-.PHONY: all test regulate regulate-all crossings trim signoff layout plots
+.PHONY: all test regulate regulate-all crossings trim signoff layout plots curves
 
 all: test
 
@@ -40,6 +40,14 @@ layout:
 	rm -f build/core.gds
 	$(MAGIC) layout/core.tcl > build/layout.log 2>&1 || (tail -20 build/layout.log; false)
 	test -s build/core.gds
+
+# runs behind the datasheet's curves, outside CI, into build/curves
+# About 90 CPU minutes: the regulate bench at five loads and three corners, start-up at
+# each corner and the offset bench's 30 seeds.
+CORES ?= 2
+
+curves: layout
+	tclsh curves/run.tcl -j $(CORES)
 
 # picture of the drawn core
 plots: layout
