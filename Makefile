@@ -49,6 +49,8 @@ CORES ?= 2
 curves: layout
 	tclsh curves/run.tcl -j $(CORES)
 
-# picture of the drawn core
+# picture of the drawn core, and the datasheet's curves from the runs of make curves
+# (gnuplot-nox, which CI does not install, since CI draws no curves)
 plots: layout
 	$(PYTHON_EXE) layout/plot.py build/core.gds doc/core.png
+	tclsh curves/plot.tcl
