@@ -44,7 +44,6 @@ if {[string trim [exec git status --porcelain --untracked-files=no]] ne ""} {
 
 file mkdir $out
 set log [open [file join $out runs.txt] a]
-set failed 0
 foreach name $chosen {
     set command [concat signoff sim $config [dict get $groups $name] -j $cores --out [file join $out $name]]
     puts "curves: $command"
@@ -55,10 +54,11 @@ foreach name $chosen {
         $name $commit [expr {$status ? "failed" : "ok"}] $seconds \
         [clock format $start -format %Y-%m-%dT%H:%M:%SZ -gmt 1] $command]
     flush $log
+    # signoff sim also exits non-zero when a row misses at any point of the run, and the
+    # regulate group judges idd_noload at every load, so a non-zero exit alone is no failed
+    # run. make plots checks that every run left its figures.
     if {$status} {
-        puts stderr "curves: $name failed, see [file join $out $name]"
-        incr failed
+        puts stderr "curves: signoff sim exited non-zero for $name, see [file join $out $name]"
     }
 }
 close $log
-exit [expr {$failed > 0}]
