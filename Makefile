@@ -42,7 +42,7 @@ layout:
 	test -s build/core.gds
 
 # runs behind the datasheet's curves, outside CI, into build/curves
-# About 90 CPU minutes: the regulate bench at five loads and three corners, start-up at
+# About 65 CPU minutes: the regulate bench at five loads and three corners, start-up at
 # each corner and the offset bench's 30 seeds.
 CORES ?= 2
 

@@ -4,6 +4,8 @@ sugar-lift is a regulated charge-pump doubler, a hard macro for the SkyWater SKY
 
 The whole macro is hand-written SPICE on the kit's devices and simulates in ngspice as transistors, the phase generator included (kit standard cells, simulated from the kit's SPICE).
 
+An integrator should start with the datasheet (doc/datasheet.md): pins, electrical characteristics over the corners, curves, the trim procedure, start-up and enable behaviour, and integration notes.
+
 ## Block diagram
 
 ```
@@ -77,7 +79,8 @@ Other targets:
 | Target | What it does |
 |---|---|
 | `make layout` | draws the core in Magic (layout/core.tcl) and writes build/core.gds |
-| `make plots` | draws doc/core.png from the built GDS |
+| `make curves` | the runs behind the datasheet's curves, outside CI: regulate at 5, 10, 20, 35 and 50 uA, start-up, each at tt, ss_cold and ff_hot, and the offset bench's 30 seeds, into build/curves (about 65 CPU minutes, 36 minutes on two cores on 1d94180; CORES=2 by default) |
+| `make plots` | draws doc/core.png from the built GDS, and the datasheet's curves and doc/curves.md from build/curves with gnuplot (gnuplot-nox, not installed by CI) |
 | `make regulate-all` | every operating point of the regulate bench that the sign-off runs, about half an hour of CPU (29 minutes in CI on 2fc0081) |
 | `make crossings` | each block's shortest bench at the four crossings of the specification's ranges (doc/notes/crossings.md), outside CI |
 | `make trim` | the production trim at typical on the drawn core, which writes the typical-trim code to trim/typical_trim.spice |
@@ -101,7 +104,8 @@ The comparator, the offset-cancellation loop and the bias are drawn by layout/co
 | layout/ | the core's layout script for Magic, its placement, netlist reader and picture script |
 | benches/ | plain ngspice testbenches, one for each figure group |
 | measure/ | Tcl that reads the whole-macro records and gives their figures |
+| curves/ | the datasheet's curve runs, the figures read from them, and their gnuplot drawing |
 | trim/ | the production trim procedure in Tcl and the generated typical-trim include |
 | signoff/ | the sign-off configuration, the locked limits and the open list |
 | tests/ | tests of the project's own measurement and trim code, and the planted faults (tests/faults/) |
-| doc/ | the design review table and the design notes |
+| doc/ | the datasheet, the design review table and the design notes |
