@@ -42,12 +42,14 @@ layout:
 	test -s build/core.gds
 
 # runs behind the datasheet's curves, outside CI, into build/curves
-# About 65 CPU minutes: the regulate bench at five loads and three corners, start-up at
-# each corner and the offset bench's 30 seeds.
+# About 100 CPU minutes: the regulate bench at five loads and three corners, start-up at
+# each corner, the offset bench's 30 seeds, and regulate and start-up with 1 nF more on VOUT.
+# GROUPS picks some of regulate, startup, offset and cextra.
 CORES ?= 2
+GROUPS ?=
 
 curves: layout
-	tclsh curves/run.tcl -j $(CORES)
+	tclsh curves/run.tcl -j $(CORES) $(GROUPS)
 
 # picture of the drawn core, and the datasheet's curves from the runs of make curves
 # (gnuplot-nox, which CI does not install, since CI draws no curves)

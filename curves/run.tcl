@@ -1,9 +1,8 @@
 # Runs behind the datasheet's curves, recorded under build/curves
-#   tclsh curves/run.tcl ?-j CORES? ?regulate startup offset?
+#   tclsh curves/run.tcl ?-j CORES? ?regulate startup offset cextra?
 set root [file dirname [file dirname [file normalize [info script]]]]
 cd $root
 
-set config signoff/sugar_lift.toml
 set out build/curves
 set cores 2
 set chosen {}
@@ -22,9 +21,10 @@ if {![string is integer -strict $cores] || $cores < 1} {
 
 # one signoff sim a curve group, each into its own folder
 set groups [dict create \
-    regulate {regulate --corner tt,ss_cold,ff_hot --at iload=5u,10u,20u,35u,50u} \
-    startup {startup --corner tt,ss_cold,ff_hot} \
-    offset {offset --corner tt}]
+    regulate {signoff/sugar_lift.toml regulate --corner tt,ss_cold,ff_hot --at iload=5u,10u,20u,35u,50u} \
+    startup {signoff/sugar_lift.toml startup --corner tt,ss_cold,ff_hot} \
+    offset {signoff/sugar_lift.toml offset --corner tt} \
+    cextra {curves/curves.toml regulate_cextra startup_cextra --corner tt,ss_cold,ff_hot}]
 if {$chosen eq ""} {
     set chosen [dict keys $groups]
 }
@@ -45,7 +45,7 @@ if {[string trim [exec git status --porcelain --untracked-files=no]] ne ""} {
 file mkdir $out
 set log [open [file join $out runs.txt] a]
 foreach name $chosen {
-    set command [concat signoff sim $config [dict get $groups $name] -j $cores --out [file join $out $name]]
+    set command [concat signoff sim [dict get $groups $name] -j $cores --out [file join $out $name]]
     puts "curves: $command"
     set start [clock seconds]
     set status [catch {exec {*}$command >@ stdout 2>@ stderr}]
