@@ -157,6 +157,47 @@ Start-up bench from VOUT at 0 V at 50 uA, timed from EN rising to the last entry
     failed start-up $message
 }
 
+# extra capacitance on VOUT, against the macro alone
+if {[catch {
+    set files {}
+    set alone_files {}
+    set table {}
+    foreach corner $corners {
+        set plain [curves::startup [file join $out startup spec startup ${corner}_iload_50u]]
+        set loaded [curves::startup [file join $out cextra spec startup_cextra $corner]]
+        set regulated [curves::read_figures [file join $out cextra spec regulate_cextra $corner post.log]]
+        curves::require $regulated {vout_mean ripple_mv} "regulate_cextra at $corner"
+        set alone [curves::read_figures [file join $out regulate spec regulate ${corner}_iload_50u post.log]]
+        curves::require $alone {vout_mean ripple_mv} "regulate at $corner and 50 uA"
+        lappend files $corner [write_data startup_cextra_$corner.dat [dict get $loaded points]]
+        lappend alone_files $corner [write_data startup_alone_$corner.dat [dict get $plain points]]
+        lappend table [format "| %s | %.1f | %.1f | %.4f | %.4f | %.2f | %.2f |" $corner \
+            [dict get $alone ripple_mv] [dict get $regulated ripple_mv] \
+            [dict get $alone vout_mean] [dict get $regulated vout_mean] \
+            [dict get $plain figures startup_us] [dict get $loaded figures startup_us]]
+    }
+    set alone_lines {}
+    foreach {corner path} $alone_files {
+        lappend alone_lines "'$path' using 1:2 with lines dt 2 lw 1 lc rgb '[dict get $colours $corner]' title '$corner, macro alone'"
+    }
+    gnuplot doc/startup_cextra.png "set xlabel 'Time from EN rising (us)'
+set ylabel 'VOUT (V)'
+set xrange \[0:12\]
+set yrange \[0:3\]
+set key bottom right
+set arrow from 5,0 to 5,3 nohead dt 2 lc rgb '#808080'
+plot [string map {linespoints lines { pt 7 ps 0.7} {}} [corner_lines $files 2 {, 1 nF more}]], [join $alone_lines {, }]"
+    lappend sections "## Extra capacitance on VOUT
+
+Regulate and start-up benches at 50 uA with 1 nF more on VOUT (curves/regulate_cextra.sp and curves/startup_cextra.sp), against the same benches on the macro alone.
+
+| Corner | Ripple alone, mV | Ripple with 1 nF, mV | Mean alone, V | Mean with 1 nF, V | Start-up alone, us | Start-up with 1 nF, us |
+|---|---|---|---|---|---|---|
+[join $table \n]"
+} message]} {
+    failed "extra capacitance" $message
+}
+
 # comparator offset over the seeds
 if {[catch {
     set offsets [curves::offsets [file join $out offset]]

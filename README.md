@@ -79,7 +79,7 @@ Other targets:
 | Target | What it does |
 |---|---|
 | `make layout` | draws the core in Magic (layout/core.tcl) and writes build/core.gds |
-| `make curves` | the runs behind the datasheet's curves, outside CI: regulate at 5, 10, 20, 35 and 50 uA, start-up, each at tt, ss_cold and ff_hot, and the offset bench's 30 seeds, into build/curves (about 65 CPU minutes, 36 minutes on two cores on 1d94180; CORES=2 by default) |
+| `make curves` | the runs behind the datasheet's curves, outside CI: regulate at 5, 10, 20, 35 and 50 uA, start-up, regulate and start-up with 1 nF more on VOUT, each at tt, ss_cold and ff_hot, and the offset bench's 30 seeds, into build/curves (about 100 CPU minutes, 56 minutes on two cores; CORES=2 by default, GROUPS picks some of regulate, startup, offset and cextra) |
 | `make plots` | draws doc/core.png from the built GDS, and the datasheet's curves and doc/curves.md from build/curves with gnuplot (gnuplot-nox, not installed by CI) |
 | `make regulate-all` | every operating point of the regulate bench that the sign-off runs, about half an hour of CPU (29 minutes in CI on 2fc0081) |
 | `make crossings` | each block's shortest bench at the four crossings of the specification's ranges (doc/notes/crossings.md), outside CI |

@@ -41,7 +41,7 @@ The figures hold at the typical-trim code (10), with 0 to 50 uA on VOUT and only
 
 Every figure names its view and its run:
 - View X is transistors in ngspice, with the core (comparator, offset loop and bias) simulated from its drawn and extracted layout and every other block that the bench holds (doubler, divider, phase generator) from its schematic with estimated wire loads. The regulate, start-up and re-enable benches hold the whole macro. View S is the schematic alone, and view E the extracted core alone.
-- Run CI is the whole sign-off, `signoff run signoff/sugar_lift.toml`, on a fresh clone of commit 2fc0081, and for view E `signoff run signoff/core.toml` in the same CI run. Run C is `make curves` on commit 1d94180, which simulates the same design (doc/curves.md lists its commands).
+- Run CI is the whole sign-off, `signoff run signoff/sugar_lift.toml`, on a fresh clone of commit 2fc0081, and for view E `signoff run signoff/core.toml` in the same CI run. Run C is `make curves` on commit 1d94180, which simulates the same design, and run C2 its extra-capacitance group on commit 10ccbed, which adds only the two decks of that group (doc/curves.md lists the commands).
 
 | Parameter | Conditions | Min | Typ | Max | Limit | Unit | View | Run |
 |---|---|---|---|---|---|---|---|---|
@@ -131,4 +131,8 @@ The drawn core measures 43.92 um by 331.49 um, 14 559 um², from the bounding bo
 
 **Supply.** The benches feed VDD from an ideal source, so the macro's demand on the supply network is not characterised. Each transfer draws about twice its output charge from VDD plus about 2 pC of overhead, about 20 pC at tt (charge_pc 9.16 pC and overhead_pc 1.97 pC of the pump bench, run CI), at a CLK edge. Local decoupling should hold the resulting dip well below the supply's margin. For example, 2 nF next to the macro keeps a 20 pC draw to about 10 mV.
 
-**VOUT loading.** VOUT is characterised from 0 to 50 uA of DC load on the on-chip 707 pF alone. Extra capacitance on VOUT was not simulated. We expect each transfer's step, and with it most of the ripple, to shrink in the ratio 707 pF / (707 pF + Cextra), and the charging part of the start-up (after the 0.47 us of synchroniser and wait) to grow in the inverse ratio. For example, 700 pF more would about halve the ripple and would take the start-up at ss_cold to about 8 us, past the 5 us row. Load steps were not simulated either.
+**VOUT loading.** VOUT is characterised from 0 to 50 uA of DC load on the on-chip 707 pF alone, and every row above holds there. Extra capacitance on VOUT lowers the ripple and slows the start-up. With 1 nF more at 50 uA (run C2, `make curves GROUPS=cextra` on commit 10ccbed, view X), the ripple falls to 9.3, 6.1 and 13.2 mV (tt, ss_cold, ff_hot) from 17.0, 10.6 and 25.9 mV, and the mean moves by less than 4 mV. The start-up from enable grows to 5.56, 7.99 and 4.44 us from 3.09, 4.24 and 2.34 us, so with 1 nF more the 5 us of the specification no longer holds at tt and ss_cold. The ripple falls to 0.51 to 0.57 of its value and the start-up grows 1.8 to 1.9 times, both by less than the ratio of the capacitances (1707 pF to 707 pF, 2.41).
+
+![Start-up with 1 nF more on VOUT](startup_cextra.png)
+
+Load steps were not simulated.
