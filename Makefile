@@ -2,7 +2,7 @@
 
 CONFIG := signoff/sugar_lift.toml
 
-.PHONY: all test flow netlists netlists-check regulate regulate-all crossings trim signoff layout plots
+.PHONY: all test flow netlists netlists-check regulate regulate-all crossings trim signoff layout plots curves
 
 all: test
 
@@ -53,6 +53,18 @@ layout:
 	$(MAGIC) layout/core.tcl > build/layout.log 2>&1 || (tail -20 build/layout.log; false)
 	test -s build/core.gds
 
-# picture of the drawn core
+# runs behind the datasheet's curves, outside CI, into build/curves
+# About 100 CPU minutes: the regulate bench at five loads and three corners, start-up at
+# each corner, the offset bench's 30 seeds, and regulate and start-up with 1 nF more on VOUT.
+# GROUPS picks some of regulate, startup, offset and cextra.
+CORES ?= 2
+GROUPS ?=
+
+curves: layout
+	tclsh curves/run.tcl -j $(CORES) $(GROUPS)
+
+# picture of the drawn core, and the datasheet's curves from the runs of make curves
+# (gnuplot-nox, which CI does not install, since CI draws no curves)
 plots: layout
 	$(PYTHON_EXE) layout/plot.py build/core.gds doc/core.png
+	tclsh curves/plot.tcl
