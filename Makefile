@@ -2,7 +2,7 @@
 
 CONFIG := signoff/sugar_lift.toml
 
-.PHONY: all test regulate regulate-all crossings trim signoff layout plots
+.PHONY: all test regulate regulate-all crossings trim signoff layout plots model yield loadstep
 
 all: test
 
@@ -26,6 +26,27 @@ crossings: layout
 # the production trim at typical on the drawn core, writing trim/typical_trim.spice
 trim: layout
 	signoff sim $(CONFIG) trim --corner tt -D trim_mode=write
+
+# the model against the transistors at typical, about 9 CPU minutes
+model: layout
+	signoff sim $(CONFIG) model --corner tt -j 1
+
+# Trim yield through the model, outside CI: the block runs at the three corners, the offset
+# bench's 30 seeds and 30 divider samples at typical, then 1000 samples through the model.
+# About an hour of CPU, most of it the offset seeds.
+JOBS ?= 3
+yield: layout
+	tclsh model/clean.tcl build/yield
+	signoff sim $(CONFIG) model --corner tt,ss_cold,ff_hot -D model_mode=blocks -j $(JOBS) --out build/yield/blocks
+	signoff sim $(CONFIG) offset --corner tt -j $(JOBS) --out build/yield/offset
+	signoff sim $(CONFIG) divider --corner tt --samples 30 -j $(JOBS) --out build/yield/divider
+	tclsh model/yield.tcl build/yield 1000
+
+# load step of 5 to 50 to 5 uA through the model at the typical-trim code, outside CI
+loadstep: layout
+	tclsh model/clean.tcl build/loadstep
+	signoff sim $(CONFIG) model --corner tt -D model_mode=blocks -j 1 --out build/loadstep/blocks
+	tclsh model/loadstep.tcl build/loadstep
 
 # the whole sign-off, the drawn core's and the whole macro's
 signoff: layout

@@ -166,9 +166,13 @@ module sugar_lift_analog (
 
     initial begin
         string path;
+        real supply;
         if (!$value$plusargs("params=%s", path))
             $fatal(1, "model: no +params=FILE");
         load(path);
+        // The pump table holds the corner's supply, so another one cannot be asked for.
+        if ($value$plusargs("vdd=%f", supply) && (supply - vdd > 1e-3 || vdd - supply > 1e-3))
+            $fatal(1, "model: +vdd=%g differs from the %g V of %s", supply, vdd, path);
         if (!$value$plusargs("iload_ua=%f", iload))
             $fatal(1, "model: no +iload_ua=N");
         iload = iload * 1e-6;

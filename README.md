@@ -62,6 +62,10 @@ The comparator offset after cancellation reads 2.00 mV sigma over the 30 fixed s
 
 The decision noise does not appear in the transient runs, which are noiseless. Its share of the ripple is estimated from the noise figure: 0.56 mV rms at TAP (ff_hot, with the sampled terms) is 1.31 mV rms at VOUT, which spreads the trip level by about ±3.9 mV (±3 sigma) on top of the transient ripple.
 
+## Model
+
+A real-number SystemVerilog model (described on the page Real-number model) steps from edge to edge with parameters from block runs at the same corner. At tt it reads a mean of 2.8345 V at code 8 and 25 uA against 2.8320 V on the transistors, an error of 2.58 mV against 15 mV, from `signoff sim signoff/sugar_lift.toml model --corner tt -j 1` (the core extracted, the other blocks schematic). The model takes the comparator's offset from a clocked run of the divider and the core, because the core draws charge from TAP through the string and TAP sits 12 mV below the string's level.
+
 ## Running it
 
 The whole macro regulating at typical and 50 uA, about 3 CPU minutes (it builds the core's layout first):
@@ -81,11 +85,14 @@ Other targets:
 | `make regulate-all` | every operating point of the regulate bench that the sign-off runs, about half an hour of CPU (29 minutes in CI on 2fc0081) |
 | `make crossings` | each block's shortest bench at the four crossings of the specification's ranges (doc/notes/crossings.md), outside CI |
 | `make trim` | the production trim at typical on the drawn core, which writes the typical-trim code to trim/typical_trim.spice |
+| `make model` | the real-number model against the transistors at typical, about 9 CPU minutes |
+| `make yield` | the production trim over 1000 mismatch samples through the model, outside CI, about an hour of CPU |
+| `make loadstep` | a 5 to 50 to 5 uA load step through the model, outside CI |
 | `make signoff` | both sign-offs, the drawn core's and the whole macro's |
 
 ## Tools
 
-The project needs the `signoff` command, the sign-off tool installed on the design machines, together with ngspice 45, Magic, Netgen, KLayout, Tcl 8.6 and the sky130A kit under `$PDK_ROOT`. `signoff run signoff/sugar_lift.toml` simulates every bench at the typical, slow-cold and fast-hot corners, with the core extracted from its layout, and holds each figure to the specification. `signoff run signoff/core.toml` checks the drawn core alone: DRC in the kit's KLayout deck and in Magic, LVS against cells/core.spice, and the noise row on the extracted core. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the open list in signoff/pending, which CI prints.
+The project needs the `signoff` command, the sign-off tool installed on the design machines, together with ngspice 45, Magic, Netgen, KLayout, Tcl 8.6, Icarus Verilog and the sky130A kit under `$PDK_ROOT`. `signoff run signoff/sugar_lift.toml` simulates every bench at the typical, slow-cold and fast-hot corners, with the core extracted from its layout, and holds each figure to the specification. `signoff run signoff/core.toml` checks the drawn core alone: DRC in the kit's KLayout deck and in Magic, LVS against cells/core.spice, and the noise row on the extracted core. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the open list in signoff/pending, which CI prints.
 
 ## The drawn core
 
@@ -101,7 +108,8 @@ The comparator, the offset-cancellation loop and the bias are drawn by layout/co
 | layout/ | the core's layout script for Magic, its placement, netlist reader and picture script |
 | benches/ | plain ngspice testbenches, one for each figure group |
 | measure/ | Tcl that reads the whole-macro records and gives their figures |
-| trim/ | the production trim procedure in Tcl and the generated typical-trim include |
+| trim/ | the production trim procedure in Tcl, its ngspice and model back ends, and the generated typical-trim include |
+| model/ | the real-number SystemVerilog model, its block decks and the Tcl that runs them, the yield and the load step |
 | signoff/ | the sign-off configuration, the locked limits and the open list |
 | tests/ | tests of the project's own measurement and trim code, and the planted faults (tests/faults/) |
 | doc/ | the design review table and the design notes |

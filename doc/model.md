@@ -1,0 +1,81 @@
+# Real-number model
+
+The model (model/sugar_lift.sv) describes the macro in SystemVerilog with real numbers and runs in Icarus (`iverilog -g2012`). It wakes only at clock, latch and phase edges. The phase generator is its RTL (phasegen_logic), and the analog blocks are one module, sugar_lift_analog, whose parameters all come from block runs at one corner. We use it for records that are too long for the transistors: the trim yield over mismatch samples and the load step.
+
+## Equations
+
+Between events the output droops into the load and the divider's string, with the capacitance that VOUT has between toggles (the output capacitor and the flying capacitor still attached to it):
+
+    C dV/dt = -(iload + i_leak) - V / R
+
+where R is the string's resistance and i_leak the current that the idle doubler draws from VOUT. The model takes the exact solution, an exponential toward -(iload + i_leak) R, from one event to the next.
+
+The comparator decides one tracking delay after each CLK rise (sugar_lift_model delays CLK by tracking_ns and ANDs it with CLK, as PHL is made). DEC goes high, asking for a toggle, when
+
+    V ratio[trim] - VREF - offset + noise x N(0, 1) < 0
+
+with one seeded Gaussian draw ($dist_normal) for every decision. DEC is cleared while ENA is low.
+
+A transfer happens when the doubler's plate state changes. The decode raises plate A only for PHA high and PHB low, so a toggle moves charge and PHB rising with ENA does not. The pump table gives the charge Q(V) into a held output, and after a toggle the new flying capacitor stays on VOUT, so the output steps by
+
+    dV = Q(V) / C
+
+This is exact for a linear pump, because the capacitor that leaves takes its charge with it. The free output of the pump run checks it: 12.30 mV measured against 12.24 mV from Q(V) / C at tt. The table is interpolated between its levels and extended along its end segments, which serves the start-up.
+
+## Parameters
+
+The model bench runs these decks at its corner through the sign-off's header and netlist, so the core is the extracted one. Every figure below is at tt from `signoff sim signoff/sugar_lift.toml model --corner tt -j 1`.
+
+| Parameter | Run | tt |
+|---|---|---|
+| ratio[0..15], R | model/decks/divider.sp, an operating point at each code with VOUT held at 2.80 V | ratio[8] 0.428564, R 1.400 MOhm |
+| offset | model/decks/trip.sp, divider, phase generator and core clocked, VOUT falling 1 mV a period from 5.1 us after EN | trip point 2.8301 V, +12.89 mV at TAP |
+| static offset (printed only) | benches/offset.sp on the nominal core | +2.69 mV |
+| noise | benches/noise.sp, noise_mv | 0.261 mV |
+| tracking_ns | CLK rise to PHL rise in the trip record | 8.63 ns |
+| Q(V), supply charge | pump deck written by model/blocks.tcl, one doubler on each held level of 2.2 to 3.0 V, a toggle every fourth period | 8.80 pC and 19.93 pC at 2.80 V |
+| C, i_leak | the same deck, a free output sunk by 50 uA, droop between toggles | 723.4 pF, -1.3 nA |
+
+C comes from the block run, not from the netlist. The offset is the clocked trip point rather than the offset bench's figure, because on the divider the core draws about 35 nA from TAP through 340 kOhm and TAP sits 12 mV low (see the note Model: the static offset missed the tap's charge). The noise is the .noise estimate of the tracking phase, without the sampled kT/C and input terms. The supply charge covers the doubler alone, so the model's i(vdd) column is the doubler's current and not the macro's.
+
+## Agreement
+
+The model bench runs the function bench's deck on the transistors beside the block runs, runs the model from enable at code 8 and 25 uA, and takes both means over the function bench's own window (measure/record.tcl). The limit is the specification's 15 mV.
+
+| Figure | Model | Transistors |
+|---|---|---|
+| vout_mean, V | 2.8345 | 2.8320 |
+| ripple_mv | 14.94 | 13.96 |
+| pump_duty_pct | 15.8 | 16.0 |
+| error_mv | 2.58 | |
+
+The run took 555 CPU seconds (253 s of wall time), of which the function deck takes about 245 s and the trip deck about 200 s. The rest of the difference is likely the trip point's creep in the whole macro, which the function record shows rising by about 6 mV from 4.6 to 6.4 us while the trip run settles, and the pump's transfer within the offset phase, which the trip run leaves out.
+
+## Runs
+
+| Command | What it does |
+|---|---|
+| `make model` | the model bench at tt: block runs, model, function deck and error_mv |
+| `make yield` | the trim procedure over 1000 mismatch samples through the model (model/yield.tcl), outside CI |
+| `make loadstep` | 5 to 50 to 5 uA through the model at the typical-trim code (model/loadstep.tcl), outside CI |
+
+The trim procedure's model back end is trim/model.tcl (model_backend::measure), which trim::run calls as it calls the ngspice back end. The model compiles with the phase generator's RTL from rtl/files.f, or rtl/phasegen_logic.sv where no file list exists. The environment variable SUGAR_LIFT_RTL may name other files.
+
+The model run bench (model/run.sv, module sugar_lift_run) takes its plusargs:
+
+| Plusarg | Use |
+|---|---|
+| +params=FILE | the corner's parameter file, written by the block runs |
+| +iload_ua=N | load in uA |
+| +seed=N | seed of the decision noise |
+| +code=N | trim code |
+| +stop_us=N | run length |
+| +record=FILE | the record, in the columns of the whole-macro benches |
+| +vdd=N | optional, must match the parameter file's supply |
+| +noiseless | optional, no decision noise |
+| +step_ua, +step_from_us, +step_to_us | optional load step |
+| +vout_start=N | optional output at time zero (0 V by default) |
+
+## Limits of the model
+
+The offset is one number for each corner, so the trip point's slow rise after enable is not modelled. TAP follows VOUT at the string's ratio at once, although the capacitive divider holds the code-8 ratio for fast steps. At code 10 that is a difference of about 1.3% of a 12 mV step, which settles within 0.6 us. The mismatch of the yield run is applied alike at every corner.
