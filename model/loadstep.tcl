@@ -17,6 +17,10 @@ namespace eval loadstep {
     variable response 2e-6
     # and the settled band taken over this long before the next change
     variable settled 10e-6
+    # The band is widened by about 3 sigma of the decision noise at VOUT
+    # (0.26 mV at TAP), since a noisy trip point puts single peaks outside
+    # any band that a finite stretch of the record sets.
+    variable margin 2e-3
 }
 
 # Last time after `from` and before `to` at which the output lies outside
@@ -35,10 +39,12 @@ proc loadstep::recovery {times values from to band} {
 # Figures of a load-step record (time, v(vout)) with the steps at up and down
 # seconds: means before, during and after the high load, the dip below the
 # mean before the rise and the rise above the mean before the fall, and the
-# time each step takes to bring the output into the band that it settles in.
+# time each step takes to bring the output into the band that it settles in,
+# widened by margin.
 proc loadstep::summary {table up down} {
     variable response
     variable settled
+    variable margin
     set times [window::column $table time]
     set vout [window::column $table v(vout)]
     set end [lindex $times end]
@@ -50,8 +56,10 @@ proc loadstep::summary {table up down} {
     set after [window::average $times $vout [expr {$end - $settled}] $end]
     lassign [window::extremes $times $vout $up [expr {$up + $response}]] dip
     lassign [window::extremes $times $vout $down [expr {$down + $response}]] - peak
-    set high_band [window::extremes $times $vout [expr {$down - $settled}] $down]
-    set low_band [window::extremes $times $vout [expr {$end - $settled}] $end]
+    lassign [window::extremes $times $vout [expr {$down - $settled}] $down] low high
+    set high_band [list [expr {$low - $margin}] [expr {$high + $margin}]]
+    lassign [window::extremes $times $vout [expr {$end - $settled}] $end] low high
+    set low_band [list [expr {$low - $margin}] [expr {$high + $margin}]]
     return [dict create mean_before_v $before mean_high_v $during mean_after_v $after \
         droop_mv [expr {1e3 * ($before - $dip)}] overshoot_mv [expr {1e3 * ($peak - $during)}] \
         recovery_up_us [expr {1e6 * [recovery $times $vout $up $down $high_band]}] \
