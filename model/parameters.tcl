@@ -47,8 +47,13 @@ proc parameters::from_blocks {folder} {
     set log [simulate::ngspice noise [simulate::extracted_names [simulate::deck benches/noise.sp]] [file join $folder noise]]
     set noise [blocks::figure [blocks::printed $log] noise_mv]
 
-    simulate::ngspice offset [simulate::deck benches/offset.sp] [file join $folder offset]
-    set static [comparator::offset [window::read_table [file join $folder offset offset.txt]]]
+    # The offset bench is a row at tt alone, and its search does not bracket a trip
+    # point on the nominal core at ss_cold, so it runs at tt only.
+    set static {}
+    if {$::env(SIGNOFF_CORNER) eq "tt"} {
+        simulate::ngspice offset [simulate::deck benches/offset.sp] [file join $folder offset]
+        set static [expr {1e-3 * [comparator::offset [window::read_table [file join $folder offset offset.txt]]]}]
+    }
 
     simulate::finish $trip_job
     set table [window::read_table [file join $folder trip trip.txt]]
@@ -63,7 +68,7 @@ proc parameters::from_blocks {folder} {
     set vref $::env(SIGNOFF_VREF)
     set offset [expr {$trip * [lindex [dict get $divider ratio] 8] - $vref}]
     return [dict create vdd $::env(SIGNOFF_VDD) vref $vref trip $trip \
-        offset $offset static_offset [expr {1e-3 * $static}] noise [expr {1e-3 * $noise}] \
+        offset $offset static_offset $static noise [expr {1e-3 * $noise}] \
         c_idle [dict get $pump capacitance] r_divider [dict get $divider r_divider] \
         i_leak [dict get $pump i_leak] tracking_ns $tracking ratio [dict get $divider ratio] \
         pump [dict get $pump rows] step [dict get $pump step] free_level [dict get $pump free_level]]
@@ -90,15 +95,19 @@ proc parameters::write {parameters path} {
 proc parameters::print {parameters} {
     puts [format "trip_v = %.5f" [dict get $parameters trip]]
     puts [format "offset_mv = %.4f" [expr {1e3 * [dict get $parameters offset]}]]
-    puts [format "static_offset_mv = %.4f" [expr {1e3 * [dict get $parameters static_offset]}]]
+    if {[dict get $parameters static_offset] ne ""} {
+        puts [format "static_offset_mv = %.4f" [expr {1e3 * [dict get $parameters static_offset]}]]
+    }
     puts [format "noise_mv = %.4f" [expr {1e3 * [dict get $parameters noise]}]]
     puts [format "c_idle_pf = %.2f" [expr {1e12 * [dict get $parameters c_idle]}]]
     puts [format "r_divider_mohm = %.4f" [expr {1e-6 * [dict get $parameters r_divider]}]]
     puts [format "i_leak_na = %.3f" [expr {1e9 * [dict get $parameters i_leak]}]]
     puts [format "tracking_ns = %.3f" [dict get $parameters tracking_ns]]
     puts [format "ratio_8 = %.6f" [lindex [dict get $parameters ratio] 8]]
-    puts [format "static_trip_v = %.5f" [expr {([dict get $parameters vref] + [dict get $parameters static_offset]) \
-        / [lindex [dict get $parameters ratio] 8]}]]
+    if {[dict get $parameters static_offset] ne ""} {
+        puts [format "static_trip_v = %.5f" [expr {([dict get $parameters vref] + [dict get $parameters static_offset]) \
+            / [lindex [dict get $parameters ratio] 8]}]]
+    }
     foreach row [dict get $parameters pump] {
         lassign $row level charge supply
         set name [string map {. p} [format %.1f $level]]

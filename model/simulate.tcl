@@ -11,7 +11,7 @@ namespace eval simulate {
 proc simulate::setup {} {
     variable header
     variable netlist
-    foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR PDK_ROOT} {
+    foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_CORNER PDK_ROOT} {
         if {![info exists ::env($name)]} {
             error "$name is not set: run this through signoff"
         }

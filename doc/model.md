@@ -30,7 +30,7 @@ The model bench runs these decks at its corner through the sign-off's header and
 |---|---|---|
 | ratio[0..15], R | model/decks/divider.sp, an operating point at each code with VOUT held at 2.80 V | ratio[8] 0.428564, R 1.400 MOhm |
 | offset | model/decks/trip.sp, divider, phase generator and core clocked, VOUT falling 1 mV a period from 5.1 us after EN | trip point 2.8301 V, +12.89 mV at TAP |
-| static offset (printed only) | benches/offset.sp on the nominal core | +2.69 mV |
+| static offset (printed only, at tt alone) | benches/offset.sp on the nominal core | +2.69 mV |
 | noise | benches/noise.sp, noise_mv | 0.261 mV |
 | tracking_ns | CLK rise to PHL rise in the trip record | 8.63 ns |
 | Q(V), supply charge | pump deck written by model/blocks.tcl, one doubler on each held level of 2.2 to 3.0 V, a toggle every fourth period | 8.80 pC and 19.93 pC at 2.80 V |
