@@ -33,7 +33,8 @@ model: layout
 
 # Trim yield through the model, outside CI: the block runs at the three corners, the offset
 # bench's 30 seeds and 30 divider samples at typical, then 1000 samples through the model.
-# About an hour of CPU, most of it the offset seeds.
+# About an hour of CPU, most of it the offset seeds. Each corner's block runs keep two
+# ngspice runs going at once.
 JOBS ?= 3
 yield: layout
 	tclsh model/clean.tcl build/yield
