@@ -1,5 +1,7 @@
 # Trim yield through the model over mismatch samples
 #   tclsh model/yield.tcl FOLDER [COUNT]
+# The trim measures at 25 uA, and each corner's column holds the output at the
+# held code farther from 2.80 V of the two loads of the trimmed-output row.
 # FOLDER holds the sign-off runs that make yield starts: blocks (the model
 # bench's block runs at tt, ss_cold and ff_hot), offset (the offset bench's
 # seeds at tt) and divider (the divider bench's samples at tt).
@@ -12,6 +14,10 @@ source [file join [file dirname $here] trim model.tcl]
 namespace eval yield {
     variable corners {tt ss_cold ff_hot}
     variable band 0.050
+    # the loads of the specification's trimmed-output row, and a run long
+    # enough for two pump intervals after 5 us at the lighter one
+    variable loads {5 50}
+    variable corner_us 16
     variable header "seed,offset_mv,divider_mv,code,measured_v,trimmed_v,error_mv,tt_v,ss_cold_v,ff_hot_v"
 }
 
@@ -89,6 +95,17 @@ proc yield::parameter {path name} {
     error "$path holds no $name"
 }
 
+# The output farthest from 2.80 V.
+proc yield::worst {outputs} {
+    set worst [lindex $outputs 0]
+    foreach output $outputs {
+        if {abs($output - 2.80) > abs($worst - 2.80)} {
+            set worst $output
+        }
+    }
+    return $worst
+}
+
 # Whether every corner's output lies within band of 2.80 V.
 proc yield::within {outputs band} {
     foreach output $outputs {
@@ -103,6 +120,8 @@ proc yield::run {folder count} {
     variable corners
     variable band
     variable header
+    variable loads
+    variable corner_us
     set folder [file normalize $folder]
     set work [file join $folder work]
     file mkdir $work
@@ -145,10 +164,14 @@ proc yield::run {folder count} {
         set result [trim::run model_backend::measure]
         set code [dict get $result code]
         dict incr codes $code
-        set outputs [list [dict get $result trimmed]]
-        foreach corner [lrange $corners 1 end] {
-            model_backend::setup $image $params($corner) $work $seed
-            lappend outputs [model_backend::measure $code]
+        set outputs {}
+        foreach corner $corners {
+            set levels {}
+            foreach load $loads {
+                model_backend::setup $image $params($corner) $work $seed $load $corner_us
+                lappend levels [model_backend::measure $code]
+            }
+            lappend outputs [worst $levels]
         }
         incr trimmed_pass [dict get $result pass]
         incr corner_pass [within $outputs $band]

@@ -34,6 +34,12 @@ simulate::write $base "vref 1.2\noffset 0.0125"
 check_error "base without code 8" {yield::sample_params $base 0 0 1.2 [file join $folder sample.txt]} "*no ratio for code 8*"
 file delete -force $folder
 
+# the output farther from 2.80 V, in either order and on either side
+check "worst of two, higher first" {yield::worst {2.83 2.79}} 2.83
+check "worst of two, higher last" {yield::worst {2.79 2.83}} 2.83
+check "worst below, first" {yield::worst {2.76 2.81}} 2.76
+check "worst below, last" {yield::worst {2.81 2.76}} 2.76
+
 # every corner within the band, whichever corner misses
 check "all corners within" {yield::within {2.81 2.77 2.845} 0.05} 1
 check "first corner out" {yield::within {2.851 2.80 2.80} 0.05} 0

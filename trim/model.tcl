@@ -12,13 +12,16 @@ namespace eval model_backend {
     variable stop_us 6.6
 }
 
-# image is a compiled model (simulate::build), params a parameter file.
-proc model_backend::setup {image_path params_path folder_name {seed_value 1} {load_ua 25}} {
+# image is a compiled model (simulate::build), params a parameter file. The
+# run length must leave two pump intervals after the function bench's 5 us,
+# which 6.6 us does at 25 uA.
+proc model_backend::setup {image_path params_path folder_name {seed_value 1} {load_ua 25} {length_us 6.6}} {
     variable image
     variable params
     variable folder
     variable seed
     variable load
+    variable stop_us
     foreach path [list $image_path $params_path] {
         if {![file readable $path]} {
             error "no file $path"
@@ -29,6 +32,7 @@ proc model_backend::setup {image_path params_path folder_name {seed_value 1} {lo
     set folder [file normalize $folder_name]
     set seed $seed_value
     set load $load_ua
+    set stop_us $length_us
     file mkdir $folder
 }
 
