@@ -188,6 +188,7 @@ proc yield::run {folder count} {
     lappend lines [format "divider_mean_mv = %.3f" $divider_mean]
     lappend lines [format "divider_sigma_mv = %.3f" $divider_sigma]
     lappend lines [format "divider_runs = %d" [llength $dividers]]
+    lappend lines "corner_loads = [join $loads " and "] uA"
     lappend lines [format "trim_yield_pct = %.2f" [expr {100.0 * $trimmed_pass / $count}]]
     lappend lines [format "corner_yield_pct = %.2f" [expr {100.0 * $corner_pass / $count}]]
     foreach code [lsort -integer [dict keys $codes]] {

@@ -51,6 +51,37 @@ The model bench runs the function bench's deck on the transistors beside the blo
 
 The run took 555 CPU seconds (253 s of wall time), of which the function deck takes about 245 s and the trip deck about 200 s. The rest of the difference is likely the trip point's creep in the whole macro, which the function record shows rising by about 6 mV from 4.6 to 6.4 us while the trip run settles, and the pump's transfer within the offset phase, which the trip run leaves out.
 
+## Corners
+
+The block runs at the other corners come from `signoff sim signoff/sugar_lift.toml model --corner tt,ss_cold,ff_hot -D model_mode=blocks -j 1`, the first step of `make yield` (ss_cold was rerun alone with `--corner ss_cold` once the offset bench ran at tt only, see the note Model: the offset bench does not bracket a trip point at ss_cold).
+
+| Parameter | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| trip point at code 8, V | 2.8301 | 2.8271 | 2.8321 |
+| offset at TAP, mV | 12.89 | 11.65 | 13.71 |
+| static offset, mV | 2.69 | | |
+| noise, mV | 0.261 | 0.215 | 0.308 |
+| C, pF | 723.4 | 808.2 | 642.5 |
+| R, MOhm | 1.400 | 1.499 | 1.276 |
+| i_leak, nA | -1.3 | -3.1 | -0.7 |
+| tracking_ns | 8.63 | 10.01 | 8.70 |
+| Q at 2.6 / 2.8 / 3.0 V, pC | 11.21 / 8.80 / 6.33 | 7.59 / 4.89 / 2.13 | 13.63 / 11.50 / 9.31 |
+| supply charge at 2.8 V, pC | 19.93 | 12.22 | 25.59 |
+| step on the free output, mV | 12.30 | 6.45 | 17.82 |
+
+With these parameters and the typical-trim code held, the model reads close to the regulate bench of the transistors (figures of the model from model_backend::measure with a 16 us run, noise seed 1; those of the transistors from the results table of the README, CI on 2fc0081):
+
+| Corner, load | Model, code 10, V | Transistors, code 10, V |
+|---|---|---|
+| tt, 5 uA | 2.7999 | 2.798 |
+| tt, 50 uA | 2.7969 | 2.793 |
+| ss_cold, 5 uA | 2.7937 | 2.791 |
+| ss_cold, 50 uA | 2.7911 | 2.784 |
+| ff_hot, 5 uA | 2.8046 | 2.804 |
+| ff_hot, 50 uA | 2.8014 | 2.799 |
+
+Note that the model's run starts from enable and the regulate bench from the running state, and the windows differ, so this is a check and not a row.
+
 ## Runs
 
 | Command | What it does |
