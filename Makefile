@@ -34,19 +34,22 @@ model: layout
 # Trim yield through the model, outside CI: the block runs at the three corners, the offset
 # bench's 30 seeds and 30 divider samples at typical, then 1000 samples through the model.
 # About an hour of CPU, most of it the offset seeds. Each corner's block runs keep two
-# ngspice runs going at once.
+# ngspice runs going at once. The first two runs exit non-zero while a row of theirs is
+# open (model_agreement is not measured in blocks mode, offset_sigma is missed), so their
+# status is ignored here, and model/yield.tcl fails on any parameter file or sample figure
+# that they did not write.
 JOBS ?= 3
 yield: layout
 	tclsh model/clean.tcl build/yield
-	signoff sim $(CONFIG) model --corner tt,ss_cold,ff_hot -D model_mode=blocks -j $(JOBS) --out build/yield/blocks
-	signoff sim $(CONFIG) offset --corner tt -j $(JOBS) --out build/yield/offset
+	-signoff sim $(CONFIG) model --corner tt,ss_cold,ff_hot -D model_mode=blocks -j $(JOBS) --out build/yield/blocks
+	-signoff sim $(CONFIG) offset --corner tt -j $(JOBS) --out build/yield/offset
 	signoff sim $(CONFIG) divider --corner tt --samples 30 -j $(JOBS) --out build/yield/divider
 	tclsh model/yield.tcl build/yield 1000
 
 # load step of 5 to 50 to 5 uA through the model at the typical-trim code, outside CI
 loadstep: layout
 	tclsh model/clean.tcl build/loadstep
-	signoff sim $(CONFIG) model --corner tt -D model_mode=blocks -j 1 --out build/loadstep/blocks
+	-signoff sim $(CONFIG) model --corner tt -D model_mode=blocks -j 1 --out build/loadstep/blocks
 	tclsh model/loadstep.tcl build/loadstep
 
 # the whole sign-off, the drawn core's and the whole macro's
