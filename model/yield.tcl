@@ -122,6 +122,7 @@ proc yield::run {folder count} {
     variable header
     variable loads
     variable corner_us
+    variable runs
     set folder [file normalize $folder]
     set work [file join $folder work]
     file mkdir $work
@@ -135,6 +136,11 @@ proc yield::run {folder count} {
         [file join $folder divider spec divider tt run.log]]] vout_code8]
     set dividers [lmap value [sample_figures [file join $folder divider spec divider] run.log vout_code8] \
         {expr {1e3 * ($value - $nominal)}}]
+    foreach {name values} [list offset $offsets divider $dividers] {
+        if {[llength $values] < $runs} {
+            error "[llength $values] $name runs, fewer than $runs"
+        }
+    }
     set offset_mean [mean $offsets]
     set offset_sigma [sigma $offsets]
     set divider_mean [mean $dividers]
