@@ -82,6 +82,41 @@ With these parameters and the typical-trim code held, the model reads close to t
 
 Note that the model's run starts from enable and the regulate bench from the running state, and the windows differ, so this is a check and not a row.
 
+## Trim yield
+
+model/yield.tcl runs the production procedure (trim::run with model_backend::measure) on 1000 fixed-seed samples. Each sample draws an offset and a divider error from normal distributions with the mean and sigma of the mismatch runs, applies both alike at every corner, trims at tt and 25 uA, and then holds the code at each corner at 5 and 50 uA, the loads of the trimmed-output row. The corner columns of build/yield/samples.csv hold the output farther from 2.80 V of the two.
+
+| Input | Run | Figure |
+|---|---|---|
+| offset | the offset bench's 30 seeds at tt on the drawn core, less the nominal core's static offset | mean -0.03 mV, sigma 2.00 mV at TAP |
+| divider | the divider bench's 30 samples at tt, vout_code8 less the nominal | mean -0.14 mV, sigma 2.82 mV at VOUT |
+| corners | the model bench's block runs at tt, ss_cold and ff_hot | see Corners |
+
+| Figure | Result |
+|---|---|
+| within 20 mV after the trim at tt | 1000 of 1000 (100%) |
+| within 50 mV at tt, ss_cold and ff_hot, code held, 5 and 50 uA | 1000 of 1000 (100%) |
+| largest error after the trim | 10.2 mV (mean 4.0 mV) |
+| codes chosen | 9 (88), 10 (895), 11 (17) |
+| output at the held code, least to greatest | tt 2.7887 to 2.8110 V, ss_cold 2.7828 to 2.8048 V, ff_hot 2.7934 to 2.8158 V |
+
+These figures come from `tclsh model/yield.tcl build/yield 1000` (about 11 minutes of one core) on the inputs of `make yield`'s three sign-off runs. The offset seeds took 1614 CPU seconds and the divider samples 64 s. The decision noise enters every sample with its own seed. The offset mismatch is the drawn core's offset after cancellation as the offset bench measures it, which is 2.00 mV sigma against the specification's 1.5 mV (an open row), so the yield holds with the core as it is.
+
+## Load step
+
+model/loadstep.tcl runs the model at tt and the typical-trim code (10) from enable at 5 uA, steps the load to 50 uA at 20 us and back to 5 uA at 60 us, and stops at 100 us. It writes build/loadstep/record.txt (time, vout, iload) and a summary.
+
+| Figure | Result |
+|---|---|
+| mean at 5 uA before the step | 2.7996 V |
+| mean at 50 uA | 2.7970 V |
+| mean at 5 uA after the step | 2.7997 V |
+| lowest output within 2 us of the rise, below the mean before it | 11.2 mV |
+| highest output within 2 us of the fall, above the mean at 50 uA | 9.3 mV |
+| recovery after the rise and after the fall | 0 us |
+
+Recovery is the time after a step until the output stays inside the band that it settles in, taken over the last 10 us of that load and widened by 2 mV for the decision noise. Pulse skipping has no loop filter to slew, so the first decision after the rise already pumps more often and the output never leaves that band. The droop and the overshoot are mostly the ripple itself (a 12 mV step at tt). These figures come from `tclsh model/loadstep.tcl build/loadstep` on the tt parameter file of the yield's block runs.
+
 ## Runs
 
 | Command | What it does |
