@@ -150,9 +150,14 @@ proc simulate::build {folder} {
     } else {
         set rtl [list [file join $root rtl phasegen_logic.sv]]
     }
-    set image [file join $folder model.vvp]
-    if {[catch {exec iverilog -g2012 -o $image {*}$rtl \
-            [file join $root model sugar_lift.sv] [file join $root model run.sv] 2>@1} message]} {
+    # A file list names its files from the project's root.
+    set image [file join [file normalize $folder] model.vvp]
+    set here [pwd]
+    cd $root
+    set failed [catch {exec iverilog -g2012 -o $image {*}$rtl \
+            [file join $root model sugar_lift.sv] [file join $root model run.sv] 2>@1} message]
+    cd $here
+    if {$failed} {
         error "the model does not compile: $message"
     }
     return $image
