@@ -49,7 +49,7 @@ The model bench runs the function bench's deck on the transistors beside the blo
 | pump_duty_pct | 15.8 | 16.0 |
 | error_mv | 2.58 | |
 
-The run took 555 CPU seconds (253 s of wall time), of which the function deck takes about 245 s and the trip deck about 200 s. The rest of the difference is likely the trip point's creep in the whole macro, which the function record shows rising by about 6 mV from 4.6 to 6.4 us while the trip run settles, and the pump's transfer within the offset phase, which the trip run leaves out.
+The run took 520 CPU seconds (245 s of wall time), of which the function deck takes about 245 s and the trip deck about 200 s. The figures were made with a stand-in of the phase generator's RTL. The RTL itself (rtl/files.f) was compiled into the model afterwards and gave the same mean at code 8 and tt (2.83454 V) and the same trim, but the whole bench was not rerun with it. The rest of the difference is likely the trip point's creep in the whole macro, which the function record shows rising by about 6 mV from 4.6 to 6.4 us while the trip run settles, and the pump's transfer within the offset phase, which the trip run leaves out.
 
 ## Corners
 
