@@ -1,0 +1,147 @@
+# Real-number model
+
+The model (model/sugar_lift.sv) describes the macro in SystemVerilog with real numbers and runs in Icarus (`iverilog -g2012`). It wakes only at clock, latch and phase edges. The phase generator is its RTL (phasegen_logic), and the analog blocks are one module, sugar_lift_analog, whose parameters all come from block runs at one corner. We use it for records that are too long for the transistors: the trim yield over mismatch samples and the load step.
+
+## Equations
+
+Between events the output droops into the load and the divider's string, with the capacitance that VOUT has between toggles (the output capacitor and the flying capacitor still attached to it):
+
+    C dV/dt = -(iload + i_leak) - V / R
+
+where R is the string's resistance and i_leak the current that the idle doubler draws from VOUT. The model takes the exact solution, an exponential toward -(iload + i_leak) R, from one event to the next.
+
+The comparator decides one tracking delay after each CLK rise (sugar_lift_model delays CLK by tracking_ns and ANDs it with CLK, as PHL is made). DEC goes high, asking for a toggle, when
+
+    V ratio[trim] - VREF - offset + noise x N(0, 1) < 0
+
+with one seeded Gaussian draw ($dist_normal) for every decision. DEC is cleared while ENA is low.
+
+A transfer happens when the doubler's plate state changes. The decode raises plate A only for PHA high and PHB low, so a toggle moves charge and PHB rising with ENA does not. The pump table gives the charge Q(V) into a held output, and after a toggle the new flying capacitor stays on VOUT, so the output steps by
+
+    dV = Q(V) / C
+
+This is exact for a linear pump, because the capacitor that leaves takes its charge with it. The free output of the pump run checks it: 12.30 mV measured against 12.24 mV from Q(V) / C at tt. The table is interpolated between its levels and extended along its end segments, which serves the start-up.
+
+## Parameters
+
+The model bench runs these decks at its corner through the sign-off's header and netlist, so the core is the extracted one. Every figure below is at tt from `signoff sim signoff/sugar_lift.toml model --corner tt -j 1`.
+
+| Parameter | Run | tt |
+|---|---|---|
+| ratio[0..15], R | model/decks/divider.sp, an operating point at each code with VOUT held at 2.80 V | ratio[8] 0.428564, R 1.400 MOhm |
+| offset | model/decks/trip.sp, divider, phase generator and core clocked, VOUT falling 1 mV a period from 5.1 us after EN | trip point 2.8301 V, +12.89 mV at TAP |
+| static offset (printed only, at tt alone) | benches/offset.sp on the nominal core | +2.69 mV |
+| noise | benches/noise.sp, noise_mv | 0.261 mV |
+| tracking_ns | CLK rise to PHL rise in the trip record | 8.63 ns |
+| Q(V), supply charge | pump deck written by model/blocks.tcl, one doubler on each held level of 2.2 to 3.0 V, a toggle every fourth period | 8.80 pC and 19.93 pC at 2.80 V |
+| C, i_leak | the same deck, a free output sunk by 50 uA, droop between toggles | 723.4 pF, -1.3 nA |
+
+C comes from the block run, not from the netlist. The offset is the clocked trip point rather than the offset bench's figure, because on the divider the core draws about 35 nA from TAP through 340 kOhm and TAP sits 12 mV low (see the note Model: the static offset missed the tap's charge). The noise is the .noise estimate of the tracking phase, without the sampled kT/C and input terms. The supply charge covers the doubler alone, so the model's i(vdd) column is the doubler's current and not the macro's.
+
+## Agreement
+
+The model bench runs the function bench's deck on the transistors beside the block runs, runs the model from enable at code 8 and 25 uA, and takes both means over the function bench's own window (measure/record.tcl). The limit is the specification's 15 mV.
+
+| Figure | Model | Transistors |
+|---|---|---|
+| vout_mean, V | 2.8345 | 2.8320 |
+| ripple_mv | 14.94 | 13.96 |
+| pump_duty_pct | 15.8 | 16.0 |
+| error_mv | 2.58 | |
+
+The run took 520 CPU seconds (245 s of wall time), of which the function deck takes about 245 s and the trip deck about 200 s. The figures were made with a stand-in of the phase generator's RTL. The RTL itself (rtl/files.f) was compiled into the model afterwards and gave the same mean at code 8 and tt (2.83454 V) and the same trim, but the whole bench was not rerun with it. The rest of the difference is likely the trip point's creep in the whole macro, which the function record shows rising by about 6 mV from 4.6 to 6.4 us while the trip run settles, and the pump's transfer within the offset phase, which the trip run leaves out.
+
+## Corners
+
+The block runs at the other corners come from `signoff sim signoff/sugar_lift.toml model --corner tt,ss_cold,ff_hot -D model_mode=blocks -j 1`, the first step of `make yield` (ss_cold was rerun alone with `--corner ss_cold` once the offset bench ran at tt only, see the note Model: the offset bench does not bracket a trip point at ss_cold).
+
+| Parameter | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| trip point at code 8, V | 2.8301 | 2.8271 | 2.8321 |
+| offset at TAP, mV | 12.89 | 11.65 | 13.71 |
+| static offset, mV | 2.69 | | |
+| noise, mV | 0.261 | 0.215 | 0.308 |
+| C, pF | 723.4 | 808.2 | 642.5 |
+| R, MOhm | 1.400 | 1.499 | 1.276 |
+| i_leak, nA | -1.3 | -3.1 | -0.7 |
+| tracking_ns | 8.63 | 10.01 | 8.70 |
+| Q at 2.6 / 2.8 / 3.0 V, pC | 11.21 / 8.80 / 6.33 | 7.59 / 4.89 / 2.13 | 13.63 / 11.50 / 9.31 |
+| supply charge at 2.8 V, pC | 19.93 | 12.22 | 25.59 |
+| step on the free output, mV | 12.30 | 6.45 | 17.82 |
+
+With these parameters and the typical-trim code held, the model reads close to the regulate bench of the transistors (figures of the model from model_backend::measure with a 16 us run, noise seed 1; those of the transistors from the results table of the README, CI on 2fc0081):
+
+| Corner, load | Model, code 10, V | Transistors, code 10, V |
+|---|---|---|
+| tt, 5 uA | 2.7999 | 2.798 |
+| tt, 50 uA | 2.7969 | 2.793 |
+| ss_cold, 5 uA | 2.7937 | 2.791 |
+| ss_cold, 50 uA | 2.7911 | 2.784 |
+| ff_hot, 5 uA | 2.8046 | 2.804 |
+| ff_hot, 50 uA | 2.8014 | 2.799 |
+
+Note that the model's run starts from enable and the regulate bench from the running state, and the windows differ, so this is a check and not a row.
+
+## Trim yield
+
+model/yield.tcl runs the production procedure (trim::run with model_backend::measure) on 1000 fixed-seed samples. Each sample draws an offset and a divider error from normal distributions with the mean and sigma of the mismatch runs, applies both alike at every corner, trims at tt and 25 uA, and then holds the code at each corner at 5 and 50 uA, the loads of the trimmed-output row. The corner columns of build/yield/samples.csv hold the output farther from 2.80 V of the two.
+
+| Input | Run | Figure |
+|---|---|---|
+| offset | the offset bench's 30 seeds at tt on the drawn core, less the nominal core's static offset | mean -0.03 mV, sigma 2.00 mV at TAP |
+| divider | the divider bench's 30 samples at tt, vout_code8 less the nominal | mean -0.14 mV, sigma 2.82 mV at VOUT |
+| corners | the model bench's block runs at tt, ss_cold and ff_hot | see Corners |
+
+| Figure | Result |
+|---|---|
+| within 20 mV after the trim at tt | 1000 of 1000 (100%) |
+| within 50 mV at tt, ss_cold and ff_hot, code held, 5 and 50 uA | 1000 of 1000 (100%) |
+| largest error after the trim | 10.2 mV (mean 4.0 mV) |
+| codes chosen | 9 (88), 10 (895), 11 (17) |
+| output at the held code, least to greatest | tt 2.7887 to 2.8110 V, ss_cold 2.7828 to 2.8048 V, ff_hot 2.7934 to 2.8158 V |
+
+These figures come from `tclsh model/yield.tcl build/yield 1000` (about 11 minutes of one core) on the inputs of `make yield`'s three sign-off runs. The offset seeds took 1614 CPU seconds and the divider samples 64 s. The decision noise enters every sample with its own seed. The offset mismatch is the drawn core's offset after cancellation as the offset bench measures it, which is 2.00 mV sigma against the specification's 1.5 mV (an open row), so the yield holds with the core as it is.
+
+## Load step
+
+model/loadstep.tcl runs the model at tt and the typical-trim code (10) from enable at 5 uA, steps the load to 50 uA at 20 us and back to 5 uA at 60 us, and stops at 100 us. It writes build/loadstep/record.txt (time, vout, iload) and a summary.
+
+| Figure | Result |
+|---|---|
+| mean at 5 uA before the step | 2.7996 V |
+| mean at 50 uA | 2.7970 V |
+| mean at 5 uA after the step | 2.7997 V |
+| lowest output within 2 us of the rise, below the mean before it | 11.2 mV |
+| highest output within 2 us of the fall, above the mean at 50 uA | 9.3 mV |
+| recovery after the rise and after the fall | 0 us |
+
+Recovery is the time after a step until the output stays inside the band that it settles in, taken over the last 10 us of that load and widened by 2 mV for the decision noise. Pulse skipping has no loop filter to slew, so the first decision after the rise already pumps more often and the output never leaves that band. The droop and the overshoot are mostly the ripple itself (a 12 mV step at tt). These figures come from `tclsh model/loadstep.tcl build/loadstep` on the tt parameter file of the yield's block runs.
+
+## Runs
+
+| Command | What it does |
+|---|---|
+| `make model` | the model bench at tt: block runs, model, function deck and error_mv |
+| `make yield` | the trim procedure over 1000 mismatch samples through the model (model/yield.tcl), outside CI |
+| `make loadstep` | 5 to 50 to 5 uA through the model at the typical-trim code (model/loadstep.tcl), outside CI |
+
+The trim procedure's model back end is trim/model.tcl (model_backend::measure), which trim::run calls as it calls the ngspice back end. The model compiles with the phase generator's RTL from rtl/files.f, or rtl/phasegen_logic.sv where no file list exists. The environment variable SUGAR_LIFT_RTL may name other files.
+
+The model run bench (model/run.sv, module sugar_lift_run) takes its plusargs:
+
+| Plusarg | Use |
+|---|---|
+| +params=FILE | the corner's parameter file, written by the block runs |
+| +iload_ua=N | load in uA |
+| +seed=N | seed of the decision noise |
+| +code=N | trim code |
+| +stop_us=N | run length |
+| +record=FILE | the record, in the columns of the whole-macro benches |
+| +vdd=N | optional, must match the parameter file's supply |
+| +noiseless | optional, no decision noise |
+| +step_ua, +step_from_us, +step_to_us | optional load step |
+| +vout_start=N | optional output at time zero (0 V by default) |
+
+## Limits of the model
+
+The offset is one number for each corner, so the trip point's slow rise after enable is not modelled. TAP follows VOUT at the string's ratio at once, although the capacitive divider holds the code-8 ratio for fast steps. At code 10 that is a difference of about 1.3% of a 12 mV step, which settles within 0.6 us. The mismatch of the yield run is applied alike at every corner.
