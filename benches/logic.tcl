@@ -1,6 +1,6 @@
-# Phase generator logic in Icarus: the reset test
-#   tclsh benches/logic.tcl                 on the RTL
-#   tclsh benches/logic.tcl gate NETLIST    on a netlist of kit cells, with the kit's models
+# Phase generator logic in Icarus: the reset test and the sequence bench around the model
+#   tclsh benches/logic.tcl                 both, on the RTL
+#   tclsh benches/logic.tcl gate NETLIST    the reset test on a netlist of kit cells, with the kit's models
 set root [file dirname [file dirname [file normalize [info script]]]]
 cd $root
 
@@ -12,12 +12,12 @@ if {[info exists env(SIGNOFF_DIR)]} {
 file mkdir $work
 
 # Compile the listed sources with a bench and run it, returning what it printed.
-proc simulate {name sources} {
+proc simulate {name sources {arguments {}}} {
     global work
     set image [file join $work $name.vvp]
     file delete $image
     exec iverilog -g2012 -o $image {*}$sources 2>@1
-    return [exec vvp -n $image 2>@1]
+    return [exec vvp -n $image {*}$arguments 2>@1]
 }
 
 # The value of one "name = number" line, which must be there exactly once.
@@ -61,6 +61,22 @@ proc reset_test {sources} {
     puts "unknown_outputs = $unknown"
 }
 
+# sequence bench, the RTL driving the model through enable, start-up, load steps and re-enable
+# The model's parameters are round typical values from tests/cases, so the bench needs no
+# analog run and its decisions are the same on every machine.
+proc sequence_test {sources} {
+    set arguments [list +params=tests/cases/logic_params.txt +seed=1 +iload_ua=25]
+    set output [simulate logic_sequence [list {*}$sources model/sugar_lift.sv \
+        benches/logic_sequence.sv] $arguments]
+    foreach line [split $output \n] {
+        if {![regexp {^\w+ = } $line]} {
+            puts $line
+        }
+    }
+    set failures [figure $output failures]
+    puts "failures = $failures"
+}
+
 if {[catch {
     if {[lindex $argv 0] eq "gate"} {
         if {[llength $argv] != 2 || ![file exists [lindex $argv 1]]} {
@@ -69,6 +85,7 @@ if {[catch {
         reset_test [gate_sources [file normalize [lindex $argv 1]]]
     } else {
         reset_test [rtl_sources]
+        sequence_test [rtl_sources]
     }
 } message]} {
     puts stderr "logic bench: $message"
