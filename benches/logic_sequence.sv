@@ -117,6 +117,8 @@ module logic_sequence;
 
     integer burst_rises;
     integer regulated;
+    integer resumed;
+    integer upset;
 
     initial begin
         set_load(25);
@@ -159,6 +161,45 @@ module logic_sequence;
             fail("the first decision after the re-enable wait did not find the output high");
         if (rise_toggles != burst_rises)
             fail("burst on re-enable with the output charged");
+
+        // load again, so the pump must resume
+        set_load(25);
+        resumed = fall_toggles;
+        repeat (100) @(posedge clk);
+        if (fall_toggles - resumed < 5)
+            fail($sformatf("%0d pump toggles in 100 periods at 25 uA after the re-enable",
+                fall_toggles - resumed));
+
+        // Disable for 3 us at full load, so that the output falls far below its trip point,
+        // then enable again: this time the burst must run.
+        phase = "discharged re-enable";
+        set_load(50);
+        #13 en = 1'b0;
+        repeat (60) @(posedge clk);
+        #9 enable();
+        set_load(25);
+        repeat (150) @(posedge clk);
+        if (rise_toggles == burst_rises)
+            fail("no burst on re-enable from a discharged output");
+
+        // A part powered up with EN high may hold any register state. The worst found is the
+        // flag set with ena_fall low, which keeps the wait in reset, and the pump must still
+        // restart from it. The upset is forced between a CLK rise and the next fall, so the
+        // reference restarts its count there as it does at an ENA rise.
+        phase = "upset state";
+        @(posedge clk);
+        #5 force dut.phasegen.flag = 1'b1;
+        force dut.phasegen.ena_fall = 1'b0;
+        #1 release dut.phasegen.flag;
+        release dut.phasegen.ena_fall;
+        falls = 0;
+        burst = 1'b0;
+        flagged = 1'b1;
+        pha_checked = pha_events;
+        upset = fall_toggles;
+        repeat (40) @(posedge clk);
+        if (fall_toggles == upset)
+            fail("the pump did not restart from the upset state");
 
         // disabled again
         phase = "disabled";

@@ -24,8 +24,8 @@ cphos phos 0 30f
 cphosb phosb 0 30f
 cphl phl 0 30f
 cphlb phlb 0 30f
-cpha pha 0 20f
-cphb phb 0 20f
+cpha pha 0 28f
+cphb phb 0 31f
 cena ena 0 20f
 
 * KLU cuts the run time by about a quarter here, with the same results

@@ -22,10 +22,13 @@ set_false_path -from [get_ports en]
 
 # loads: ENA to the core's switches and six pins, PHA and PHB to the doubler's drivers
 set_load 0.032 [get_ports ena]
-set_load 0.020 [get_ports {pha phb}]
+# The doubler's drive inputs measure 22.9 fF (PHA) and 25.3 fF (PHB) at tt, and the
+# wiring to them adds about 5 fF.
+set_load 0.028 [get_ports pha]
+set_load 0.031 [get_ports phb]
 
 # The doubler transfers less charge a toggle on slow pump phases. An and2_2 gives them
-# 0.25 ns at the slow corner, and an and2_1 0.44 ns.
+# 0.36 ns at the slow corner into these loads, and an and2_1 more.
 set_max_transition 0.3 [get_ports {pha phb}]
 
 # The phases must follow their clock edge within 5 ns, so the doubler has the rest of the

@@ -36,16 +36,29 @@ proc parameters::tracking {table} {
 # its source and the clock running (the trip run), referred to TAP. The offset
 # bench's figure, on a search network of 30 kOhm, is printed beside it.
 proc parameters::from_blocks {folder} {
-    set trip_job [simulate::start trip [simulate::deck model/decks/trip.sp] [file join $folder trip]]
+    foreach name {SIGNOFF_VDD SIGNOFF_VREF} {
+        if {![info exists ::env($name)] || ![string is double -strict $::env($name)]} {
+            error "$name is not set to a number"
+        }
+    }
+    set vref $::env(SIGNOFF_VREF)
 
     set log [simulate::ngspice divider [simulate::deck model/decks/divider.sp] [file join $folder divider]]
     set divider [blocks::divider $log]
+
+    # The trip run starts 45 mV above the divider's own level at code 8, so a divider
+    # that has moved still leaves the trip point inside its 40 mV ramp.
+    set start [expr {$vref / [lindex [dict get $divider ratio] 8] + 0.045}]
+    set trip_job [simulate::start trip [simulate::deck model/decks/trip.sp \
+        [dict create trip_start [format %.4f $start]]] [file join $folder trip]]
 
     simulate::ngspice pump [simulate::prepare [blocks::pump_deck $blocks::levels]] [file join $folder pump]
     set pump [blocks::pump [window::read_table [file join $folder pump pump.txt]] $blocks::levels]
 
     set log [simulate::ngspice noise [simulate::extracted_names [simulate::deck benches/noise.sp]] [file join $folder noise]]
-    set noise [blocks::figure [blocks::printed $log] noise_mv]
+    # Every decision sees the sampled kT/C of the hold capacitors and the sampled input noise
+    # as well as the tracking noise that .noise gives, so the model takes their sum.
+    set noise [blocks::figure [blocks::printed $log] noise_total_mv]
 
     # The offset bench is a row at tt alone, and its search does not bracket a trip
     # point on the nominal core at ss_cold, so it runs at tt only.
@@ -60,12 +73,6 @@ proc parameters::from_blocks {folder} {
     set trip [blocks::trip $table 5.1e-6]
     set tracking [tracking $table]
 
-    foreach name {SIGNOFF_VDD SIGNOFF_VREF} {
-        if {![info exists ::env($name)] || ![string is double -strict $::env($name)]} {
-            error "$name is not set to a number"
-        }
-    }
-    set vref $::env(SIGNOFF_VREF)
     set offset [expr {$trip * [lindex [dict get $divider ratio] 8] - $vref}]
     return [dict create vdd $::env(SIGNOFF_VDD) vref $vref trip $trip \
         offset $offset static_offset $static noise [expr {1e-3 * $noise}] \

@@ -23,10 +23,13 @@ module phasegen_logic (
 
     // clock inverter and gates
     // Each sequence gate takes its enable from a register of its own group, which EN low
-    // clears, so a re-enable always finds both gates open.
+    // clears, so a re-enable always finds both gates open. The falling-edge gate also stays
+    // open until ena_fall is set, because ena_fall is clocked through it: a part powered up
+    // with EN high and the flag set would otherwise hold ena_fall low, and the wait with it,
+    // for good.
     sky130_fd_sc_hd__clkinv_2 clkinv (.A(clk), .Y(clk_n));
     sky130_fd_sc_hd__dlclkp_1 cgwait (.CLK(clk), .GATE(!wait_done), .GCLK(gclk_wait));
-    sky130_fd_sc_hd__dlclkp_1 cgflag (.CLK(clk_n), .GATE(!flag), .GCLK(gclk_flag));
+    sky130_fd_sc_hd__dlclkp_1 cgflag (.CLK(clk_n), .GATE(!(flag & ena_fall)), .GCLK(gclk_flag));
 
     // DEC enters both pump gates straight from the comparator's latch. A register here
     // reaches the gate one edge late and makes the pump fire twice.
@@ -94,9 +97,10 @@ module phasegen_logic (
 
     // pump phases
     // The doubler transfers less charge a toggle on slow phase edges, and the flow would
-    // drive them from an and2_1 and a nor2_1, so both are kit and2_2 cells.
+    // drive them from an and2_1 and a nor2_1, so both are kit and2_4 cells. An and2_2 gave
+    // 0.36 ns at the slow corner into the doubler's own pins and their wiring.
     assign toggled = tog_fall ^ tog_rise;
-    sky130_fd_sc_hd__and2_2 phadrv (.A(toggled), .B(ena), .X(pha));
-    sky130_fd_sc_hd__and2_2 phbdrv (.A(!toggled), .B(ena), .X(phb));
+    sky130_fd_sc_hd__and2_4 phadrv (.A(toggled), .B(ena), .X(pha));
+    sky130_fd_sc_hd__and2_4 phbdrv (.A(!toggled), .B(ena), .X(phb));
 
 endmodule

@@ -20,10 +20,11 @@ vrefsrc VREFSRC 0 {vref}
 rref VREFSRC VREF 5k
 
 * output
-* Held above the trip point until the window of the function bench, 5 us after enable,
-* then falling 1 mV a period. The charge that the core draws from TAP each period settles
-* through the string's 340 kOhm in about 0.6 us, so it has settled by then.
-vout VOUT 0 PWL(0 2.845 5.1u 2.845 7.1u 2.805)
+* Held at trip_start, which the bench sets 45 mV above the divider's own level at code 8,
+* until the window of the function bench, 5 us after enable, then falling 1 mV a period.
+* The charge that the core draws from TAP each period settles through the string's
+* 340 kOhm in about 0.6 us, so it has settled by then.
+vout VOUT 0 PWL(0 {trip_start} 5.1u {trip_start} 7.1u {trip_start - 0.04})
 
 xdivider VOUT VSS VDD TRIM0 TRIM1 TRIM2 TRIM3 TAP divider
 xphasegen VDD VSS CLK EN DEC PHOS PHOSB PHL PHLB PHA PHB ENA phasegen

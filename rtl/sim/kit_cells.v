@@ -4,7 +4,7 @@ module sky130_fd_sc_hd__clkinv_2 (input A, output Y);
     assign Y = !A;
 endmodule
 
-module sky130_fd_sc_hd__and2_2 (input A, input B, output X);
+module sky130_fd_sc_hd__and2_4 (input A, input B, output X);
     assign X = A & B;
 endmodule
 

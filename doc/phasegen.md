@@ -114,7 +114,7 @@ Two of the clock gates drive the toggle flip-flops. The falling-edge gate is clo
 | DEC low, after the wait | none, and the flag is set |
 | DEC high, flag set | one, at the CLK fall |
 
-For example, a re-enable with VOUT still charged sees DEC low at its first decision after the wait, sets the flag at once and never bursts. With EN low, PHA and PHB are both low. PHB rises with ENA, which puts the doubler in its first state. That edge is not counted as a toggle, since PHA does not move, but the doubler can make one transfer on it at the start of the wait.
+For example, a re-enable with VOUT still charged sees DEC low at its first decision after the wait, sets the flag at once and never bursts. With EN low, PHA and PHB are both low. PHB rises with ENA, which puts the doubler in its first state. That edge is not a toggle and moves no charge, because the doubler's decode raises plate A only for PHA high with PHB low, and both plates stay where they were when PHA is low.
 
 ## Synthesised logic and hand-placed stages
 
