@@ -9,7 +9,7 @@ vddheld vddheld 0 {vdd}
 
 * regulated phase pattern
 * A toggle every period for ten periods, then every other period. The phases come from
-* complementary patterns through matched buffers and the phase generator's final and2_2.
+* complementary patterns through matched buffers and the phase generator's final and2_4.
 vreg regpattern 0 pwl(0 0 50n 0 50.2n {vdd} 100n {vdd} 100.2n 0 150n 0 150.2n {vdd} 200n {vdd} 200.2n 0
 + 250n 0 250.2n {vdd} 300n {vdd} 300.2n 0 350n 0 350.2n {vdd} 400n {vdd} 400.2n 0 450n 0 450.2n {vdd}
 + 500n {vdd} 500.2n 0 600n 0 600.2n {vdd} 700n {vdd} 700.2n 0 800n 0 800.2n {vdd} 900n {vdd} 900.2n 0)
@@ -18,10 +18,10 @@ vregn regpatternn 0 pwl(0 {vdd} 50n {vdd} 50.2n 0 100n 0 100.2n {vdd} 150n {vdd}
 + 500n 0 500.2n {vdd} 600n {vdd} 600.2n 0 700n 0 700.2n {vdd} 800n {vdd} 800.2n 0 900n 0 900.2n {vdd})
 xregbuf regpattern 0 0 vdd vdd reg_x sky130_fd_sc_hd__buf_2
 xregbufn regpatternn 0 0 vdd vdd reg_xn sky130_fd_sc_hd__buf_2
-xrega reg_x vdd 0 0 vdd vdd pha_reg sky130_fd_sc_hd__and2_2
-xregb reg_xn vdd 0 0 vdd vdd phb_reg sky130_fd_sc_hd__and2_2
-xhelda reg_x vdd 0 0 vdd vdd pha_held sky130_fd_sc_hd__and2_2
-xheldb reg_xn vdd 0 0 vdd vdd phb_held sky130_fd_sc_hd__and2_2
+xrega reg_x vdd 0 0 vdd vdd pha_reg sky130_fd_sc_hd__and2_4
+xregb reg_xn vdd 0 0 vdd vdd phb_reg sky130_fd_sc_hd__and2_4
+xhelda reg_x vdd 0 0 vdd vdd pha_held sky130_fd_sc_hd__and2_4
+xheldb reg_xn vdd 0 0 vdd vdd phb_held sky130_fd_sc_hd__and2_4
 
 * start-up phases, as the phase generator makes them
 * Both phases are low until ENA rises at 25 ns, which raises PHB. After the eight-period
@@ -32,8 +32,8 @@ vtogglen togglen 0 pulse({vdd} 0 425n 0.2n 0.2n 24.8n 50n)
 xenabuf enable 0 0 vdd vdd ena sky130_fd_sc_hd__buf_2
 xtogbuf toggle 0 0 vdd vdd pump_x sky130_fd_sc_hd__buf_2
 xtognbuf togglen 0 0 vdd vdd pump_xn sky130_fd_sc_hd__buf_2
-xstarta pump_x ena 0 0 vdd vdd pha_start sky130_fd_sc_hd__and2_2
-xstartb pump_xn ena 0 0 vdd vdd phb_start sky130_fd_sc_hd__and2_2
+xstarta pump_x ena 0 0 vdd vdd pha_start sky130_fd_sc_hd__and2_4
+xstartb pump_xn ena 0 0 vdd vdd phb_start sky130_fd_sc_hd__and2_4
 
 * regulated pump
 xreg vdd 0 vout_reg pha_reg phb_reg doubler

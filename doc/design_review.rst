@@ -226,3 +226,68 @@ The first cut was read as netlists and waveforms against the specification and t
      - The hold capacitors were equalized while ENA was low instead of cleared to VSS. They are now cleared again, with a PMOS switch that cuts the aux loads' common source while ENA is low, so no path remains.
      - a scratch EN-low deck at tt built from the osloop run folder, outside the project
      - 19.8 uA before, 0.005 uA after, with the clock stopped; 0.010 uA once the hold capacitors were cleared again behind the load switch (V1), the extra path not found (core-enable-common-mode.md)
+
+Review of the synthesised logic and the model
+---------------------------------------------
+
+The phase generator's logic moved into RTL (rtl/phasegen_logic.sv), which the stock OpenROAD flow places and routes and from whose routed netlist cells/phasegen.spice is now generated, and the macro got a real-number model. Items G1 to G4 were met while building them. The change then had a review of its own, which worked cases through the RTL, the constraints, the generated netlist, the sequence bench and the model with scratch runs on a clone of the project (items L1 to L6).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 24 22 18
+
+   * - Item
+     - Failing case
+     - Fix
+     - Run
+     - Figure
+   * - G1
+     - With the platform's defaults the flow built three clock trees of nine clkbuf_8 and put a delay cell on every port, 50 cells where the hand-placed netlist had about 30, so PHA and PHB would have reached the doubler through a delay cell.
+     - No clock tree for clock nets of about ten pins within 50 um, no port buffers (phasegen-flow-clock-tree.md).
+     - ``make flow``, cells of 6_final.v
+     - 37 cells, no clock buffer
+   * - G2
+     - The flow drove PHA from an and2_1 and PHB from a nor2_1 (0.44 and 0.84 ns edges at the slow corner), so each toggle moved less charge and the ripple at tt and 50 uA rose from 17.0 to 18.7 mV.
+     - Both pump-phase gates are kit cells named in the RTL, and the constraints hold their edges to 0.3 ns (phasegen-flow-pump-drive.md).
+     - regulate at tt and 50 uA, flow (slew check)
+     - see L3
+   * - G3
+     - With the offset bench's static offset the model read 2.810 V at code 8 and 25 uA against 2.832 V on the transistors. The clocked core draws about 1.75 fC a period from TAP through the string's 340 kOhm, which leaves TAP 12 mV below the string's level.
+     - The model's offset is the trip point of a clocked run of the divider, the phase generator and the core (model-tap-charge.md). The charge itself stays open as trip_offset.
+     - ``signoff sim signoff/sugar_lift.toml model --corner tt`` (model_agreement)
+     - error_mv 2.3 (model 2.8345 V, transistors 2.8322 V), before the changes of L3 and L5
+   * - G4
+     - The trip run held VOUT at a fixed 2.845 V, so with the planted divider fault every latch already read low and the model bench gave no figure.
+     - The trip run starts 45 mV above the divider's own level at code 8 (model-trip-start.md).
+     - the model bench on a copy with tests/faults/divider_segment.patch
+     - model 2.8873 V, transistors 2.8837 V under the fault, 53 mV above the clean model
+   * - L1
+     - Serious. Powered up with EN high, a part could hold ENA high, the flag set and ena_fall low. ena_fall was clocked through the gate whose enable was NOT flag, so the wait stayed in reset and the pump never moved (2000 periods, VOUT 0 V, scratch Icarus bench).
+     - The falling-edge sequence gate's enable is NOT (flag AND ena_fall), and the datasheet asks for EN low for two clock periods after power-up (phasegen-upset-state.md).
+     - ``tclsh benches/logic.tcl`` (logic_bench), which forces that state and requires the pump to restart
+     - 0 failures, 29 with the old enable
+   * - L2
+     - Minor. The sequence bench's re-enable never took the output below its trip point, so a flag that EN low did not clear passed it (failures 0).
+     - After the re-enable the load returns and the pump must resume, and a second re-enable from a discharged output must burst.
+     - logic_bench
+     - 20 failures with the flag left out of its reset, 0 on the design
+   * - L3
+     - Minor. The constraints and the phase bench loaded PHA and PHB with 20 fF, but the doubler's inputs measure 22.9 and 25.3 fF and the wiring adds about 5 fF, and into that an and2_2 gives 0.36 ns at the slow corner, over the 0.3 ns limit.
+     - and2_4 pump-phase gates, loads of 28 and 31 fF in the constraints and the phase bench.
+     - flow (setup, hold, slews), phases and regulate at every corner in the sign-off
+     - setup 2.416 ns, hold 0.161 ns, no slew violation; ripple 18.96 mV at tt and 50 uA (was 17.58 mV with and2_2)
+   * - L4
+     - Minor. The README and the model page quoted the model's figures from a run with a stand-in of the RTL.
+     - Figures replaced by the sign-off's run on the real RTL.
+     - model
+     - see the README
+   * - L5
+     - Minor. The model's decision noise was the .noise figure alone (0.26 mV at tt), half of the estimate with the sampled kT/C and input noise.
+     - The model takes noise_total_mv of the noise bench.
+     - model, ``make yield``
+     - see doc/model.md
+   * - L6
+     - Minor. The phase generator's page said that the doubler can transfer charge when PHB rises with ENA, but its decode moves no plate from (0, 0) to (0, 1).
+     - Sentence corrected.
+     - reading of cells/doubler.spice
+     - none

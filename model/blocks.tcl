@@ -223,7 +223,7 @@ proc blocks::pump_deck {levels} {
     lappend lines {vdd vdd 0 {vdd}}
     lappend lines {}
     lappend lines {* A toggle every fourth period from 50 ns, through matched buffers and the phase generator's}
-    lappend lines {* final and2_2, as in the pump bench. The first toggle from the preset is not measured.}
+    lappend lines {* final and2_4, as in the pump bench. The first toggle from the preset is not measured.}
     set high {}
     set low {}
     set level 0
@@ -237,8 +237,8 @@ proc blocks::pump_deck {levels} {
     lappend lines "vpatn patternn 0 pwl(0 {vdd}$low)"
     lappend lines {xbuf pattern 0 0 vdd vdd pat_x sky130_fd_sc_hd__buf_2}
     lappend lines {xbufn patternn 0 0 vdd vdd pat_xn sky130_fd_sc_hd__buf_2}
-    lappend lines {xpha pat_x vdd 0 0 vdd vdd pha sky130_fd_sc_hd__and2_2}
-    lappend lines {xphb pat_xn vdd 0 0 vdd vdd phb sky130_fd_sc_hd__and2_2}
+    lappend lines {xpha pat_x vdd 0 0 vdd vdd pha sky130_fd_sc_hd__and2_4}
+    lappend lines {xphb pat_xn vdd 0 0 vdd vdd phb sky130_fd_sc_hd__and2_4}
     lappend lines {}
     lappend lines {* Each held doubler has its own supply, and an ideal source holds its output. The pump}
     lappend lines {* nodes start where a running pump leaves them, side B transferring.}

@@ -12,7 +12,7 @@ The phase generator (cells/phasegen.spice) is built from sky130_fd_sc_hd cells a
 | DEC | input | decision from the comparator's set-reset latch, high when the output is low |
 | PHOS, PHOSB | output | offset phase and its complement, about 30 fF each |
 | PHL, PHLB | output | latch phase and its complement, about 30 fF each |
-| PHA, PHB | output | pump phases to the doubler's drivers, about 20 fF each |
+| PHA, PHB | output | pump phases to the doubler's drivers, about 28 fF (PHA) and 31 fF (PHB) with their wiring |
 | ENA | output | synchronised enable to the core, about 20 fF |
 
 ## Phases
@@ -95,7 +95,7 @@ Every register runs from one of four dlclkp_1 clock gates. The gates on clk_buf 
 | Gate | Clock | Enable | Registers | Stops |
 |---|---|---|---|---|
 | xcgwait (gclk_wait) | clk_buf | NOT wait_done | sync1, ena, count0..count2, wait_done | at the CLK rise after wait_done is set |
-| xcgflag (gclk_flag) | clk_n | NOT flag | ena_fall, wait_fall, flag | at the CLK fall after the flag is set |
+| xcgflag (gclk_flag) | clk_n | NOT (flag AND ena_fall) | ena_fall, wait_fall, flag | at the CLK fall after the flag is set, once ena_fall is set |
 | xcgfall (gclk_fall) | clk_n | DEC AND wait_done | tog_fall | in every period whose decision is skipped |
 | xcgrise (gclk_rise) | clk_buf | DEC AND wait_fall AND NOT flag | tog_rise | except in the start-up burst |
 
@@ -123,29 +123,29 @@ For example, a re-enable with VOUT still charged sees DEC low at its first decis
 | enable synchroniser, ena_fall, wait counter, flag, wait_fall, the four clock gates, the toggle flip-flops, the PHA and PHB gates | rtl/phasegen_logic.sv, through the flow | ordinary sequential logic, which the flow times at the slow and fast corners |
 | clock buffer (clkbuf_4), the four gap cells, the tracking ramp, the PHL and PHOS gates with their drivers and complements | cells/phasegen_timing.spice, hand-written | they set the gap, the tracking interval, the non-overlap and the pair skew, which the flow cannot see, and a resizer would change them |
 
-The clock gates, the clock inverter and the two pump-phase gates are kit cells instantiated by name in the RTL, so the flow keeps them as written. rtl/sim/kit_cells.v models them for Icarus, and rtl/files.f lists what `iverilog -g2012 -f rtl/files.f` compiles from the repository root. The pump phases are and2_2 cells because the doubler transfers less charge a toggle on slower edges. The flow's own choice (an and2_1 for PHA and a nor2_1 for PHB, 0.44 and 0.84 ns edges at the slow corner) lowered the step per toggle from 11.0 to 10.6 mV and raised the ripple at tt and 50 uA from 17.0 to 18.7 mV (see the note Phase generator: slow pump phases from the flow). The timing stage's clkbuf_4 drives the logic's clk pin, so clk_buf now feeds seven pins, four of them in the logic.
+The clock gates, the clock inverter and the two pump-phase gates are kit cells instantiated by name in the RTL, so the flow keeps them as written. rtl/sim/kit_cells.v models them for Icarus, and rtl/files.f lists what `iverilog -g2012 -f rtl/files.f` compiles from the repository root. The pump phases are and2_4 cells because the doubler transfers less charge a toggle on slower edges, and an and2_2 gave 0.36 ns at the slow corner into the doubler's measured input load. The flow's own choice (an and2_1 for PHA and a nor2_1 for PHB, 0.44 and 0.84 ns edges at the slow corner) lowered the step per toggle from 11.0 to 10.6 mV and raised the ripple at tt and 50 uA from 17.0 to 18.7 mV (see the note Phase generator: slow pump phases from the flow). The timing stage's clkbuf_4 drives the logic's clk pin, so clk_buf now feeds seven pins, four of them in the logic.
 
-`make flow` runs flow/flow.tcl, which takes the RTL through the stock flow for sky130hd (flow/config.mk, flow/constraint.sdc, work folder build/flow), times the routed database one Liberty corner at a time (flow/timing.tcl), and runs the reset test on the routed netlist with the kit's Verilog models. It prints the worst setup and hold slack over the two corners and the violations left by the detailed router, and it fails on an unconstrained endpoint, a slew or capacitance violation, or an unknown output of the routed netlist. The corners are ss at -40 C and 1.60 V and ff at -40 C and 1.95 V, with every delay derated by 5% in the direction that hurts. They bind at both ends, since the kit's hot views of the same netlist (ss at 100 C and 1.60 V, ff at 100 C and 1.95 V) gave 2.666 ns of setup and 0.172 ns of hold slack against 2.533 and 0.164 ns.
+`make flow` runs flow/flow.tcl, which takes the RTL through the stock flow for sky130hd (flow/config.mk, flow/constraint.sdc, work folder build/flow), times the routed database one Liberty corner at a time (flow/timing.tcl), and runs the reset test on the routed netlist with the kit's Verilog models. It prints the worst setup and hold slack over the two corners and the violations left by the detailed router, and it fails on an unconstrained endpoint, a slew or capacitance violation, or an unknown output of the routed netlist. The corners are ss at -40 C and 1.60 V and ff at -40 C and 1.95 V, with every delay derated by 5% in the direction that hurts. They bind at both ends, since the kit's hot views of the same netlist (ss at 100 C and 1.60 V, ff at 100 C and 1.95 V) gave 2.666 ns of setup and 0.172 ns of hold slack against 2.533 and 0.164 ns, on the netlist with and2_2 pump gates.
 
 | Constraint | Value | Reason |
 |---|---|---|
 | CLK | 50 ns, both edges | the falling-edge registers and gates run from the clock inverter |
 | DEC | 7 to 17 ns after the CLK rise | the set-reset latch changes about 12 ns after the CLK rise at tt (regulate record), after the tracking interval, which is 7.7 to 11.9 ns over the corners and crossings; it holds until the next latch phase |
 | EN | false path | it only resets the synchroniser, whose outputs release every other reset in step with CLK, and those releases are timed as recovery and removal |
-| ENA, PHA, PHB | within 5 ns of their clock edge, 32, 20 and 20 fF | the doubler keeps the rest of the half period for its transfer |
-| PHA, PHB edges | at most 0.3 ns | what an and2_2 gives at the slow corner |
+| ENA, PHA, PHB | within 5 ns of their clock edge, 32, 28 and 31 fF | the doubler keeps the rest of the half period for its transfer; the PHA and PHB loads are the doubler's inputs (22.9 and 25.3 fF at tt) and about 5 fF of wiring |
+| PHA, PHB edges | at most 0.3 ns | the doubler's charge per toggle falls on slower edges |
 
-The clock nets hold about ten pins within 50 um, so the flow builds no clock tree and puts no buffers on the ports (see the note Phase generator: the flow's clock tree and port buffers). Every clock-gate enable, both pump gates among them, has its setup and hold checked against its own gate's clock edge, and the worst of them is 0.31 ns of hold at the fast corner (cgflag).
+The clock nets hold about ten pins within 50 um, so the flow builds no clock tree and puts no buffers on the ports (see the note Phase generator: the flow's clock tree and port buffers). Every clock-gate enable, both pump gates among them, has its setup and hold checked against its own gate's clock edge, and the worst of them was 0.31 ns of hold at the fast corner (cgflag) on the netlist with and2_2 pump gates.
 
 | Figure | Value | Corner |
 |---|---|---|
-| setup_slack_ns | 2.533 | slow (the 5 ns output budget of PHA and PHB) |
-| hold_slack_ns | 0.164 | fast |
+| setup_slack_ns | 2.416 | slow (the 5 ns output budget of PHA and PHB) |
+| hold_slack_ns | 0.161 | fast |
 | route_violations | 0 | |
 | cells | 37, with no clock buffer | |
 | run time | about 60 s on one core, timing and reset test included | |
 
-These come from `signoff sim signoff/sugar_lift.toml flow --corner tt` (the same as `tclsh flow/flow.tcl`). Two runs gave the same routed netlist.
+These come from `signoff sim signoff/sugar_lift.toml flow --corner tt` (the same as `tclsh flow/flow.tcl`) on the RTL with the and2_4 pump gates and the enable of L1 in the design review. Two runs gave the same routed netlist.
 
 `make netlists` runs the flow and then flow/netlist.tcl, which reads the routed netlist (6_final.v), writes one X line a cell in the kit's SPICE pin order with VPWR and VPB on VDD and VGND and VNB on VSS, leaves out cells without signal pins (the flow's netlist holds none), and copies the body of cells/phasegen_timing.spice in with its own net names. Each logic net gets its wire capacitance from the flow's parasitics (6_final.spef, 0.1 to 6.9 fF a net), and the ports get the earlier estimates for the wiring outside the block. Nets keep the flow's names (count[0] becomes count0), except three that the phase bench probes, which are named after the clock-gate pin that they feed: wait_done_n (cgwait/GATE), flag_n (cgflag/GATE) and clk_n (cgflag/CLK). CI runs `make netlists-check`, which regenerates the file under build/flow and fails when it differs from the committed one.
 
@@ -153,19 +153,19 @@ The phase bench on the generated netlist gives the same figures as the hand-plac
 
 | Figure | tt, before | tt, generated | ss_cold, before | ss_cold, generated | ff_hot, before | ff_hot, generated |
 |---|---|---|---|---|---|---|
-| offset_phase_ns | 23.01 | 23.02 | 22.75 | 22.77 | 23.59 | 23.60 |
-| tracking_ns | 8.18 | 8.18 | 9.80 | 9.81 | 8.43 | 8.42 |
+| offset_phase_ns | 23.01 | 23.02 | 22.75 | 22.77 | 23.59 | 23.59 |
+| tracking_ns | 8.18 | 8.17 | 9.80 | 9.80 | 8.43 | 8.43 |
 | gap_ns | 2.01 | 2.01 | 2.23 | 2.23 | 1.43 | 1.43 |
 | pair_skew_ns | 0.07 | 0.07 | 0.13 | 0.13 | 0.06 | 0.06 |
-| delay_cell_ns | 0.405 | 0.407 | 0.330 | 0.336 | 0.295 | 0.296 |
+| delay_cell_ns | 0.405 | 0.407 | 0.330 | 0.335 | 0.295 | 0.296 |
 | ramp_rail_mv | 0.10 | 0.09 | 0.04 | 0.04 | 0.16 | 0.16 |
 | wait_periods | 8 | 8 | 8 | 8 | 8 | 8 |
 | sequence_errors | 0 | 0 | 0 | 0 | 0 | 0 |
-| gate_hold_ns | 0.40 | 0.39 | 0.67 | 0.66 | 0.31 | 0.30 |
+| gate_hold_ns | 0.40 | 0.41 | 0.67 | 0.69 | 0.31 | 0.32 |
 
-The generated columns come from `signoff sim signoff/sugar_lift.toml phases --corner CORNER -j 1` on the netlist with the and2_2 pump gates, the earlier ones from the tables above.
+The generated columns come from `signoff sim signoff/sugar_lift.toml phases --corner tt,ss_cold,ff_hot -j 3` on the netlist with the and2_4 pump gates, with 28 and 31 fF on PHA and PHB, and the earlier ones from the tables above (20 fF on each).
 
-On the whole macro the generated netlist regulates as the hand-placed one did. At tt and 50 uA, `signoff sim signoff/sugar_lift.toml regulate --corner tt --at iload=50u -j 1` reads 2.7929 V, 17.58 mV of ripple, 29.27% duty, one toggle a pump and 174.65 uA from VDD, against 2.7927 V, 17.03 mV, 29.27%, 1 and 174.13 uA for the hand-placed netlist in the same command on a scratch copy of the project. The extra 0.5 uA is mostly the second clkinv_2 that the flow clones onto clk_buf, and the ripple difference is one pumping decision that falls a period later (see the note Phase generator: slow pump phases from the flow). Start-up at tt and 50 uA (`signoff sim signoff/sugar_lift.toml startup --corner tt -j 1`) takes 3.087 us, against 3.09 us in CI on 2fc0081. At ss_cold, `signoff sim signoff/sugar_lift.toml startup --corner ss_cold -j 1` takes 4.241 us against 4.24 us, and at ff_hot and 5 uA, `signoff sim signoff/sugar_lift.toml regulate --corner ff_hot --at iload=5u -j 1` reads 2.8035 V and 19.03 mV against 2.804 V and 18.9 mV (both in CI on 2fc0081). No other whole-macro run was made on the generated netlist.
+On the whole macro the generated netlist regulates as the hand-placed one did. With the first generated netlist (and2_2 pump gates), at tt and 50 uA, `signoff sim signoff/sugar_lift.toml regulate --corner tt --at iload=50u -j 1` reads 2.7929 V, 17.58 mV of ripple, 29.27% duty, one toggle a pump and 174.65 uA from VDD, against 2.7927 V, 17.03 mV, 29.27%, 1 and 174.13 uA for the hand-placed netlist in the same command on a scratch copy of the project. The extra 0.5 uA is mostly the second clkinv_2 that the flow clones onto clk_buf, and the ripple difference is one pumping decision that falls a period later (see the note Phase generator: slow pump phases from the flow). Start-up at tt and 50 uA (`signoff sim signoff/sugar_lift.toml startup --corner tt -j 1`) takes 3.087 us, against 3.09 us in CI on 2fc0081. At ss_cold, `signoff sim signoff/sugar_lift.toml startup --corner ss_cold -j 1` takes 4.241 us against 4.24 us, and at ff_hot and 5 uA, `signoff sim signoff/sugar_lift.toml regulate --corner ff_hot --at iload=5u -j 1` reads 2.8035 V and 19.03 mV against 2.804 V and 18.9 mV (both in CI on 2fc0081). With the and2_4 pump gates the same regulate command read 2.7926 V, 18.96 mV, 28.57% and 171.8 uA, since the sharper edges move more charge a toggle and cut the drivers' crossing current. The sign-off's figures on this netlist at every corner are in the README.
 
 ## Supply current and simulation cost
 
