@@ -30,9 +30,16 @@ proc comparator::offset {table} {
         }
     }
 
+    # Only decisions from 250 ns after ENA count, once the offset loop has settled from its
+    # clear (its common mode takes 140 to 250 ns at the corners), because an earlier decision
+    # follows the loop and not the trip point.
+    set first [expr {[lindex $enabled 0] + 250e-9}]
     set low {}
     set high {}
-    foreach fall [lrange $falls 2 end] {
+    foreach fall $falls {
+        if {$fall < $first} {
+            continue
+        }
         set next [expr {$fall + 20e-9}]
         if {$next > [lindex $times end]} {
             break

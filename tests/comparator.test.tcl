@@ -6,7 +6,7 @@ source [file join $root measure comparator.tcl]
 # period from the TAP it tracked at the start of that period, against a trip
 # point at VREF + offset.
 proc comparator_record {offset args} {
-    array set option {periods 30 start -0.006 slope 0.4 kick 0.0 small 0.0 large_period -1 dt 0.1e-9}
+    array set option {periods 30 start -0.006 slope 0.4 kick 0.0 small 0.0 large_period -1 dt 0.1e-9 early {}}
     array set option $args
     set table [dict create time {} v(vdd) {} v(ena) {} v(phos) {} v(phl) {} v(tap) {} v(vref) {} v(dec) {}]
     set stop [expr {$option(periods) * 50e-9}]
@@ -30,6 +30,10 @@ proc comparator_record {offset args} {
         # decision of the period, from TAP at its start
         set tracked [expr {1.2 + $option(start) + 1e-3 * $option(slope) * ($within < 10e-9 ? $k - 1 : $k)}]
         set dec [expr {$tracked < 1.2 + $offset ? 1.8 : 0.0}]
+        # an unsettled loop deciding one way for 250 ns after ENA
+        if {$option(early) ne "" && $t < 310e-9} {
+            set dec $option(early)
+        }
         set ena [expr {$t >= 60e-9 ? 1.8 : 0.0}]
         foreach name {time v(vdd) v(ena) v(phos) v(phl) v(tap) v(vref) v(dec)} value [list $t 1.8 $ena $phos $phl $tap 1.2 $dec] {
             dict lappend table $name $value
@@ -42,7 +46,9 @@ check "offset of a centred comparator" {comparator::offset [comparator_record 0.
 check "positive offset" {comparator::offset [comparator_record 2.0e-3]} 2.0 0.3
 check "negative offset" {comparator::offset [comparator_record -2.0e-3]} -2.0 0.3
 check_error "decision never changes" {comparator::offset [comparator_record 20e-3]} "*never change*"
-check_error "a coarse ramp does not bracket the trip" {comparator::offset [comparator_record 0.0 start -0.012 slope 2.0]} "*do not bracket*"
+check_error "a coarse ramp does not bracket the trip" {comparator::offset [comparator_record 0.0 start -0.020 slope 2.0]} "*do not bracket*"
+check "decisions before the loop settles are left out, high" {comparator::offset [comparator_record 2.0e-3 early 0.0]} 2.0 0.3
+check "decisions before the loop settles are left out, low" {comparator::offset [comparator_record -2.0e-3 start 0.004 slope -0.4 early 1.8]} -2.0 0.3
 check_error "record without ENA" {comparator::offset [dict remove [comparator_record 0.0 periods 4] v(ena)]} "*no column v(ena)*"
 
 check "no kick reads the ramp only" {comparator::kickback [comparator_record 0.0 slope 0.0]} 0.0 0.01
