@@ -17,9 +17,9 @@ namespace eval loadstep {
     variable response 2e-6
     # and the settled band taken over this long before the next change
     variable settled 10e-6
-    # The band is widened by about 3 sigma of the decision noise at VOUT
-    # (0.26 mV at TAP), since a noisy trip point puts single peaks outside
-    # any band that a finite stretch of the record sets.
+    # The band is widened by 3 sigma of the decision noise at VOUT, which run
+    # sets from the parameter file, since a noisy trip point puts single peaks
+    # outside any band that a finite stretch of the record sets.
     variable margin 2e-3
 }
 
@@ -66,6 +66,19 @@ proc loadstep::summary {table up down} {
         recovery_down_us [expr {1e6 * [recovery $times $vout $down $end $low_band]}]]
 }
 
+# Three sigma of the decision noise, referred to VOUT at a code, from a parameter file.
+proc loadstep::noise_margin {path code} {
+    set handle [open $path r]
+    set text [read $handle]
+    close $handle
+    if {![regexp -line {^noise\s+(\S+)\s*$} $text -> noise] || ![string is double -strict $noise]
+            || ![regexp -line "^ratio\\s+$code\\s+(\\S+)\\s*\$" $text -> ratio]
+            || ![string is double -strict $ratio] || $ratio <= 0} {
+        error "$path gives no noise or no ratio at code $code"
+    }
+    return [expr {3.0 * $noise / $ratio}]
+}
+
 proc loadstep::run {folder} {
     variable low_ua
     variable high_ua
@@ -79,6 +92,8 @@ proc loadstep::run {folder} {
         error "no parameter file $params"
     }
     set code [trim::committed_code [file join $root trim typical_trim.spice]]
+    variable margin
+    set margin [noise_margin $params $code]
     set work [file join $folder work]
     set image [simulate::build $work]
     set model_record [file join $work record.txt]
@@ -94,7 +109,7 @@ proc loadstep::run {folder} {
     close $handle
 
     set summary [summary $table [expr {1e-6 * $up_us}] [expr {1e-6 * $down_us}]]
-    set lines [list "code = $code"]
+    set lines [list "code = $code" [format "band_margin_mv = %.3f" [expr {1e3 * $margin}]]]
     dict for {name value} $summary {
         lappend lines [format "%s = %.5g" $name $value]
     }

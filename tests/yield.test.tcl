@@ -86,3 +86,9 @@ check "smaller overshoot" {dict get $summary overshoot_mv} 27.0 0.2
 set summary [loadstep::summary [step_record 0.012 0.002] 40e-6 70e-6]
 check "a peak inside the ripple ends sooner" {expr {[dict get $summary recovery_down_us] < 0.5}} 1
 check_error "steps too near the ends" {loadstep::summary [step_record 0 0] 5e-6 70e-6} "*too short*"
+
+# noise band of the load step
+check "band of 3 sigma at code 10" {expr {1e3 * [loadstep::noise_margin [file join $root tests cases loadstep_params.txt] 10]}} 3.0 0.01
+check "band at another code" {expr {1e3 * [loadstep::noise_margin [file join $root tests cases loadstep_params.txt] 8]}} 6.0 0.01
+check_error "no noise line" {loadstep::noise_margin [file join $root tests cases loadstep_params_no_noise.txt] 10} "*no noise*"
+check_error "no ratio at the code" {loadstep::noise_margin [file join $root tests cases loadstep_params.txt] 3} "*no noise or no ratio*"
