@@ -19,6 +19,8 @@ namespace eval yield {
     variable loads {5 50}
     variable corner_us 16
     variable header "seed,offset_mv,divider_mv,code,measured_v,trimmed_v,error_mv,tt_v,ss_cold_v,ff_hot_v"
+    # at least as many mismatch runs of each block as the offset row takes
+    variable runs 30
 }
 
 # One figure from every sample folder of a sign-off run, as a list. Every
