@@ -26,7 +26,7 @@ netlists-check: flow
 regulate: layout
 	signoff sim $(CONFIG) regulate --corner tt --at iload=50u
 
-# every operating point of the regulate bench that the sign-off runs, about an hour of CPU
+# every operating point of the regulate bench that the sign-off runs, about 40 minutes of CPU
 regulate-all: layout
 	signoff sim $(CONFIG) regulate
 

@@ -150,12 +150,12 @@ The first cut was read as netlists and waveforms against the specification and t
      - The offset after cancellation was 2.3 mV sigma, and the latch fired at about 60% of the front end's gain.
      - The budget measured by threshold-shift runs (core-offset-budget.md), diode keepers on the input drains, fewer and wider latch-node load fingers, and a tracking ramp of 8.2 to 9.8 ns (P2). The offset bench's search now covers about 17 mV, so every seed gives a figure (core-offset-bench.md).
      - ``signoff sim signoff/sugar_lift.toml offset --corner tt`` (offset_sigma, 30 seeds)
-     - 2.00 mV on the drawn core with the ramp (CI on 2fc0081), 2.98 mV before it, 1.67 mV on the schematic with the poly line; open after four attempts (core-offset-residual.md)
+     - 1.87 mV on the drawn core with the ramp and the settled search (2235b5d, G5), 2.00 mV with the earlier search (CI on 2fc0081), 2.98 mV before the ramp, 1.67 mV on the schematic with the poly line; open after four attempts (core-offset-residual.md)
    * - V3
      - The no-load supply current was 50.2 uA against 45 uA.
      - Aux tail cut, the comparator's four-cell delayed latch phase replaced by a poly-line stage, the enable sequence's registers clock-gated once settled, seven tracking delay cells replaced by one ramp. About fifteen cuts of the aux, input and correction tails each left the offset loop unsettled at some corner with 20 fF more on its nodes (core-supply-current.md).
      - regulate at no load (idd_noload), osloop core_idd_ua
-     - idd_ua 56.9 at tt and no load (CI on 2fc0081), open after three attempts: the drawn core takes 38.1 uA, 7.6 uA of it the switching of its extracted wiring; the gating saved 1.3 to 2.2 uA and the ramp 2.1 uA
+     - idd_ua 57.3 at tt and no load (CI on 1462547; 56.9 in CI on 2fc0081), open after three attempts: the drawn core takes 38.1 uA, 7.6 uA of it the switching of its extracted wiring; the gating saved 1.3 to 2.2 uA and the ramp 2.1 uA
    * - V4
      - At 50 uA the regulate run drooped 35 to 50 mV in the enable wait, ran a start-up burst, overshot to 2.837 V at ff_hot, and its window held four toggles. The 22 mV first toggle had no known cause.
      - The preset allows for the wait's droop and aims just above the trimmed part's trip point, and the pump's floating nodes start where a running pump leaves them. The 22 mV first toggle was the bench's start state (both flying nodes at 2.25 V). The window excludes the first toggle and holds at least eight intervals at full load, and the reenable rows run at 5 and 50 uA.
@@ -230,7 +230,7 @@ The first cut was read as netlists and waveforms against the specification and t
 Review of the synthesised logic and the model
 ---------------------------------------------
 
-The phase generator's logic moved into RTL (rtl/phasegen_logic.sv), which the stock OpenROAD flow places and routes and from whose routed netlist cells/phasegen.spice is now generated, and the macro got a real-number model. Items G1 to G4 were met while building them. The change then had a review of its own, which worked cases through the RTL, the constraints, the generated netlist, the sequence bench and the model with scratch runs on a clone of the project (items L1 to L6).
+The phase generator's logic moved into RTL (rtl/phasegen_logic.sv), which the stock OpenROAD flow places and routes and from whose routed netlist cells/phasegen.spice is now generated, and the macro got a real-number model. Items G1 to G5 were met while building them. The change then had a review of its own, which worked cases through the RTL, the constraints, the generated netlist, the sequence bench and the model with scratch runs on a clone of the project (items L1 to L6).
 
 .. list-table::
    :header-rows: 1
@@ -255,12 +255,17 @@ The phase generator's logic moved into RTL (rtl/phasegen_logic.sv), which the st
      - With the offset bench's static offset the model read 2.810 V at code 8 and 25 uA against 2.832 V on the transistors. The clocked core draws about 1.75 fC a period from TAP through the string's 340 kOhm, which leaves TAP 12 mV below the string's level.
      - The model's offset is the trip point of a clocked run of the divider, the phase generator and the core (model-tap-charge.md). The charge itself stays open as trip_offset.
      - ``signoff sim signoff/sugar_lift.toml model --corner tt`` (model_agreement)
-     - error_mv 2.3 (model 2.8345 V, transistors 2.8322 V), before the changes of L3 and L5
+     - error_mv 2.3 (model 2.8345 V, transistors 2.8322 V) on 8e4586d, before the changes of L3 and L5; 3.6 in CI on 1462547 after them
    * - G4
      - The trip run held VOUT at a fixed 2.845 V, so with the planted divider fault every latch already read low and the model bench gave no figure.
      - The trip run starts 45 mV above the divider's own level at code 8 (model-trip-start.md).
      - the model bench on a copy with tests/faults/divider_segment.patch
      - model 2.8873 V, transistors 2.8837 V under the fault, 53 mV above the clean model
+   * - G5
+     - In CI on 1462547 one seed of the offset bench gave no figure. The search's first decision came from the period 125 ns after ENA, before the offset loop had settled from its clear, and sent the search 8 mV the wrong way with too little reach left to come back.
+     - The search starts with the decision 275 ns after ENA, and the measure takes no decision from the first 250 ns (core-offset-search-start.md).
+     - ``signoff sim signoff/sugar_lift.toml offset --corner tt`` (offset_sigma, 30 seeds), tests/comparator.test.tcl
+     - 30 of 30 seeds, 1.87 mV sigma on 2235b5d (2.00 mV with the old search on 2fc0081); open with V2
    * - L1
      - Serious. Powered up with EN high, a part could hold ENA high, the flag set and ena_fall low. ena_fall was clocked through the gate whose enable was NOT flag, so the wait stayed in reset and the pump never moved (2000 periods, VOUT 0 V, scratch Icarus bench).
      - The falling-edge sequence gate's enable is NOT (flag AND ena_fall), and the datasheet asks for EN low for two clock periods after power-up (phasegen-upset-state.md).
@@ -280,12 +285,12 @@ The phase generator's logic moved into RTL (rtl/phasegen_logic.sv), which the st
      - Minor. The README and the model page quoted the model's figures from a run with a stand-in of the RTL.
      - Figures replaced by the sign-off's run on the real RTL.
      - model
-     - see the README
+     - error_mv 3.6, CI on 1462547
    * - L5
      - Minor. The model's decision noise was the .noise figure alone (0.26 mV at tt), half of the estimate with the sampled kT/C and input noise.
      - The model takes noise_total_mv of the noise bench.
      - model, ``make yield``
-     - see doc/model.md
+     - noise 0.513 mV at tt in the model's parameters (CI on 1462547)
    * - L6
      - Minor. The phase generator's page said that the doubler can transfer charge when PHB rises with ENA, but its decode moves no plate from (0, 0) to (0, 1).
      - Sentence corrected.

@@ -40,56 +40,59 @@ TRIM selects one of 16 taps of the feedback divider directly. Each higher code l
 The figures hold at the typical-trim code (10), with 0 to 50 uA on VOUT and only the on-chip output capacitor. The corners are tt (tt, 1.80 V, 27 C), ss_cold (ss, 1.62 V, -40 C, resistors and capacitors high) and ff_hot (ff, 1.98 V, 85 C, resistors and capacitors low). Typ is the tt figure, and min and max are the least and greatest of the three corners.
 
 Every figure names its view and its run:
-- View X is transistors in ngspice, with the core (comparator, offset loop and bias) simulated from its drawn and extracted layout and every other block that the bench holds (doubler, divider, phase generator) from its schematic with estimated wire loads. The regulate, start-up and re-enable benches hold the whole macro. View S is the schematic alone, and view E the extracted core alone.
-- Run CI is the whole sign-off, `signoff run signoff/sugar_lift.toml`, on a fresh clone of commit 2fc0081, and for view E `signoff run signoff/core.toml` in the same CI run. Run C is `make curves` on commit 1d94180, which simulates the same design, and run C2 its extra-capacitance group on commit 10ccbed, which adds only the two decks of that group (doc/curves.md lists the commands).
+- View X is transistors in ngspice, with the core (comparator, offset loop and bias) simulated from its drawn and extracted layout and every other block that the bench holds (doubler, divider, phase generator) from its schematic with estimated wire loads. The phase generator's logic is the OpenROAD flow's routed netlist of its RTL, with the flow's wire capacitances. The regulate, start-up and re-enable benches hold the whole macro. View S is the schematic alone, view E the extracted core alone, and view M the real-number model.
+- Run CI is the whole sign-off, `signoff run signoff/sugar_lift.toml`, on a fresh clone of commit 1462547, and for view E `signoff run signoff/core.toml` in the same CI run. Run C is `make curves` on commit 0c99c20 (regulate, start-up and the group with 1 nF more on VOUT), which simulates the same design as 1462547 (doc/curves.md lists the commands). Run O is the offset bench's 30 seeds, `signoff sim signoff/sugar_lift.toml offset --corner tt -j 4` on commit 2235b5d, after the search of that bench was made to start once the offset loop has settled. Run Y is `make yield JOBS=6` through the model on commit 2235b5d, and run L the steps of `make loadstep` (its block runs at tt and model/loadstep.tcl) on fae1f22.
 
 | Parameter | Conditions | Min | Typ | Max | Limit | Unit | View | Run |
 |---|---|---|---|---|---|---|---|---|
-| Output voltage | 5 uA | 2.791 | 2.798 | 2.804 | 2.75 to 2.85 | V | X | CI |
-| Output voltage | 50 uA | 2.784 | 2.793 | 2.799 | 2.75 to 2.85 | V | X | CI |
-| Output ripple, peak to peak | 5 uA | 7.1 | 13.1 | 18.9 | at most 35 | mV | X | CI |
-| Output ripple, peak to peak | 50 uA | 10.6 | 17.0 | 25.9 | at most 35 | mV | X | CI |
-| Decisions that pump | 50 uA | 23 | 29 | 50 | 1 to 90 | % | X | CI |
-| Start-up to 2% of final, from EN | 50 uA, VOUT from 0 V | 2.34 | 3.09 | 4.24 | at most 5 | us | X | CI |
-| Re-enable overshoot | 5 uA | 0.0 | 4.0 | 12.6 | at most 50 | mV | X | CI |
-| Re-enable overshoot | 50 uA | 0.0 | 0.0 | 9.6 | at most 50 | mV | X | CI |
-| Supply current | no load, tt | | **56.9 (unmet)** | | at most 45 | uA | X | CI |
-| Supply current | 50 uA | 174.1 | 174.1 | 187.8 | | uA | X | C |
-| Efficiency (stretch) | 50 uA, tt | | **44.5 (unmet)** | | at least 65 | % | X | CI |
+| Output voltage | 5 uA | 2.790 | 2.799 | 2.802 | 2.75 to 2.85 | V | X | CI |
+| Output voltage | 50 uA | 2.786 | 2.793 | 2.798 | 2.75 to 2.85 | V | X | CI |
+| Output ripple, peak to peak | 5 uA | 7.0 | 13.3 | 19.1 | at most 35 | mV | X | CI |
+| Output ripple, peak to peak | 50 uA | 8.9 | 19.0 | 24.5 | at most 35 | mV | X | CI |
+| Decisions that pump | 50 uA | 23 | 29 | 46 | 1 to 90 | % | X | CI |
+| Start-up to 2% of final, from EN | 50 uA, VOUT from 0 V | 2.39 | 3.04 | 4.19 | at most 5 | us | X | CI |
+| Re-enable overshoot | 5 uA | 0.0 | 4.3 | 11.1 | at most 50 | mV | X | CI |
+| Re-enable overshoot | 50 uA | 0.0 | 0.0 | 7.0 | at most 50 | mV | X | CI |
+| Supply current | no load, tt | | **57.3 (unmet)** | | at most 45 | uA | X | CI |
+| Supply current | 50 uA | 166.1 | 171.8 | 188.3 | | uA | X | C |
+| Efficiency (stretch) | 50 uA, tt | | **45.2 (unmet)** | | at least 65 | % | X | CI |
 | Output voltage from enable, code 8 | 25 uA, tt | | 2.832 | | 2.75 to 2.85 | V | X | CI |
-| Error after the production trim | 25 uA, tt | | 4.7 | | at most 20 | mV | X | CI |
+| Error after the production trim | 25 uA, tt | | 3.7 | | at most 20 | mV | X | CI |
 | Trim step, two codes | ideal comparator | 35.9 | | 36.2 | 30 to 42 | mV | S | CI |
-| Comparator offset after cancellation, sigma | tt, 30 seeds, at TAP | | **2.00 (unmet)** | | at most 1.5 | mV | X | CI |
+| Comparator offset after cancellation, sigma | tt, 30 seeds, at TAP | | **1.87 (unmet)** | | at most 1.5 | mV | X | O |
 | Comparator input-referred noise, .noise estimate | tracking phase | 0.22 | 0.26 | 0.31 | at most 0.8 | mV rms | E | CI |
-| Kickback at TAP, peak | | 0.33 | 0.41 | 0.60 | at most 5 | mV | X | CI |
+| Kickback at TAP, peak | | 0.34 | 0.41 | 0.59 | at most 5 | mV | X | CI |
+| Model's mean output against the transistors | code 8, 25 uA, tt | | 3.6 | | at most 15 | mV | M | CI |
 
-The three unmet rows stand on the open list of the sign-off with their attempts. The output also meets the stretch row of ±25 mV (2.784 to 2.804 V) at both loads and every corner. The offset's mean over the 30 seeds is +2.65 mV at TAP, which the trim takes out, and its sigma of 2.00 mV at TAP is about 4.7 mV at VOUT before trim. The noise estimate leaves out the hold capacitors' kT/C and the input noise sampled in the offset phase, which ngspice's .noise cannot see, and with both added it is 0.46, 0.51 and 0.56 mV (ss_cold, tt, ff_hot). Because the transient runs are noiseless, the ripple figures do not hold the decision noise either. At ff_hot, 0.56 mV rms at TAP is 1.31 mV rms at VOUT, which spreads the trip level by about ±3.9 mV (±3 sigma) on top of the transient ripple.
+The three unmet rows stand on the open list of the sign-off with their attempts. The output also meets the stretch row of ±25 mV (2.786 to 2.802 V) at both loads and every corner. The offset's mean over the 30 seeds is +2.34 mV at TAP, which the trim takes out, and its sigma of 1.87 mV at TAP is about 4.4 mV at VOUT before trim. The noise estimate leaves out the hold capacitors' kT/C and the input noise sampled in the offset phase, which ngspice's .noise cannot see, and with both added it is 0.46, 0.51 and 0.56 mV (ss_cold, tt, ff_hot). Because the transient runs are noiseless, the ripple figures do not hold the decision noise either. At ff_hot, 0.56 mV rms at TAP is 1.31 mV rms at VOUT, which spreads the trip level by about ±3.9 mV (±3 sigma) on top of the transient ripple.
 
 ## Curves
 
 The curves come from run C, on the same view X as the table, and its figures at 5 and 50 uA and its start-up times equal those of run CI. The figures behind every curve are in doc/curves.md, which `make plots` writes.
 
-The mean output falls by 5 to 6 mV from 5 to 50 uA at every corner (2.7985 to 2.7927 V at tt), about 0.13 mV/uA, because the comparator decides once a period and VOUT droops further between decisions at a higher load.
+The mean output falls by 4 to 6 mV from 5 to 50 uA at every corner (2.7987 to 2.7926 V at tt), about 0.13 mV/uA, because the comparator decides once a period and VOUT droops further between decisions at a higher load.
 
 ![Mean VOUT against load](vout_load.png)
 
-The ripple is largest at ff_hot (18.9 to 25.9 mV), where the higher supply gives each transfer the largest step, and smallest at ss_cold (6.7 to 10.6 mV). The regulate bench reads it over two pump intervals up to 10 uA, six at 20 and 35 uA and twelve at 50 uA, so a light-load figure rests on few transfers and the curve is not smooth (14.5 mV at 35 uA against 16.4 mV at 20 uA, tt).
+The ripple is largest at ff_hot (19.1 to 24.5 mV), where the higher supply gives each transfer the largest step, and smallest at ss_cold (7.0 to 9.5 mV). The regulate bench reads it over two pump intervals up to 10 uA, six at 20 and 35 uA and twelve at 50 uA, so a light-load figure rests on few transfers and the curve is not smooth (14.6 mV at 35 uA against 16.8 mV at 20 uA, tt).
 
 ![Ripple against load](ripple_load.png)
 
-The supply current at 50 uA is 174.1, 174.8 and 187.8 uA (tt, ss_cold, ff_hot). The efficiency rises with the load, from 8.4 to 14.4% at 5 uA to 37.6 to 49.2% at 50 uA, because the 57 uA that the macro takes with no load is most of the supply current at light load.
+The supply current at 50 uA is 171.8, 166.1 and 188.3 uA (tt, ss_cold, ff_hot). The efficiency rises with the load, from 8.3 to 14.7% at 5 uA to 37.5 to 51.7% at 50 uA, because the 57 uA that the macro takes with no load is most of the supply current at light load.
 
 ![Efficiency against load](efficiency_load.png)
 
-After EN rises, VOUT stays at 0 V through the synchroniser and the eight-period wait, and the first transfer comes 0.49 us after EN at every corner. The burst then ends at 2.69, 2.64 and 2.71 V (tt, ss_cold, ff_hot), 90 to 130 mV below the final level, which is the knee of each curve, and VOUT finishes its rise with at most one transfer a period. The burst's end and first transfer were read from the PHA edges of the same records (see the note Start-up: the burst ends below the trip point).
+After EN rises, VOUT stays at 0 V through the synchroniser and the eight-period wait, and the first transfer comes 0.49 us after EN at every corner. In the records of 1d94180 the burst ended at 2.69, 2.64 and 2.71 V (tt, ss_cold, ff_hot), 90 to 130 mV below the final level, which is the knee of each curve, and VOUT finishes its rise with at most one transfer a period. The burst's end and first transfer were read from the PHA edges of the records of `make curves` on 1d94180, with the hand-placed phase generator, and were not read again from run C, whose start-up times differ from those by at most 0.05 us (see the note Start-up: the burst ends below the trip point).
 
 ![Start-up from enable at 50 uA](startup.png)
 
-The offset bench's 30 fixed seeds at tt spread from -0.73 to +7.23 mV at TAP, about a mean of +2.65 mV, with a sigma of 2.00 mV against the specification's 1.5 mV. At VOUT the sigma is about 4.7 mV, which the trim takes out together with the mean.
+The offset bench's 30 fixed seeds at tt (run O) spread from -2.19 to +7.25 mV at TAP, about a mean of +2.34 mV, with a sigma of 1.87 mV against the specification's 1.5 mV. At VOUT the sigma is about 4.4 mV, which the trim takes out together with the mean.
 
 ![Comparator offset over the 30 seeds](offset_histogram.png)
 
-The trim error distribution over the model's mismatch samples is not drawn yet, because the model's trim yield run has not been made.
+Over the model's 1000 mismatch samples (run Y), the production trim leaves every part within 11.6 mV of 2.80 V at tt, with a mean error of -0.97 mV and a sigma of 4.80 mV. Most of the spread is the rounding to whole 18 mV steps.
+
+![Error after trim over 1000 model samples](trim_error.png)
 
 ## Trim
 
@@ -99,25 +102,25 @@ VOUT is trimmed once at test, at 1.80 V, 27 C and 25 uA:
 2. Take the error as the measured value less 2.80 V, round it to whole steps of 18 mV (halves away from zero), and add that number of steps to 8. Clamp the code to 0..15.
 3. Apply the code, measure again, and pass the part when VOUT lies within ±20 mV of 2.80 V.
 
-For example, the nominal part of view X reads 2.828 V at code 8. That is +28 mV, or 1.55 steps, which rounds to 2, so the code is 10, and at code 10 the part reads 2.7953 V, 4.7 mV from the target (the trim bench, run CI). The procedure is a Tcl script (trim/procedure.tcl) that runs against ngspice, as here, or against the real-number model.
+For example, the nominal part of view X reads 2.8284 V at code 8. That is +28.4 mV, or 1.58 steps, which rounds to 2, so the code is 10, and at code 10 the part reads 2.7963 V, 3.7 mV from the target (the trim bench, run CI). The procedure is a Tcl script (trim/procedure.tcl) that runs against ngspice, as here, or against the real-number model.
 
-The yield of the procedure comes from running it over the model's mismatch samples. Those samples do not exist yet, so no yield is stated here. With steps of 18 mV, the rounding alone leaves at most ±9 mV, and the rest of the ±20 mV window is for the spread of the steps and of the measurement.
+The yield comes from running the procedure through the real-number model (view M, run Y) over 1000 fixed-seed mismatch samples. Each draws a comparator offset from the offset bench's 30 seeds on the drawn core (sigma 1.87 mV at TAP) and a divider error from 30 mismatch samples of the divider bench (sigma 2.82 mV at VOUT), trims at tt and 25 uA, and then holds the code at every corner at 5 and 50 uA. All 1000 pass within ±20 mV after trim (codes 9, 10 and 11 for 103, 884 and 13 parts), and all 1000 stay within ±50 mV at tt (2.788 to 2.812 V), ss_cold (2.782 to 2.805 V) and ff_hot (2.792 to 2.815 V) with the code held. The model's yield holds only as far as the model holds, which agrees with the transistors within 3.6 mV at tt (run CI), and the same mismatch is applied at every corner. The last step of run Y failed on an undefined variable of model/yield.tcl and was rerun alone (`tclsh model/yield.tcl build/yield 1000`) on 20ab2db, which fixes it, with the block runs of the first. With steps of 18 mV, the rounding alone leaves at most ±9 mV, and the rest of the ±20 mV window is for the spread of the steps and of the measurement.
 
 ## Start-up and enable
 
-The enable is asynchronous. EN passes a two-flip-flop synchroniser clocked by CLK, so the internal enable (ENA) rises just after the second CLK rise that sees EN high, and falls at once when EN falls.
+The enable is asynchronous. EN passes a two-flip-flop synchroniser clocked by CLK, so the internal enable (ENA) rises just after the second CLK rise that sees EN high, and falls at once when EN falls. EN low is the macro's only reset, so EN must be held low for at least two CLK periods after VDD and CLK are valid. A part powered up with EN high may skip the start-up burst and take longer to reach its level. The one register state found that could hold the pump off for good (the flag set with the wait held in reset) now leads into the enable wait, which the sequence bench shows by forcing it, and other power-up states were not simulated.
 
 1. When ENA rises, the comparator's bias and offset loop start, and the pump waits eight clock periods (400 ns). The decisions taken in the wait are ignored, because the comparator has not settled.
 2. From the ninth period, each decision that reads VOUT low starts a burst period, in which the doubler toggles on both the CLK fall and the next CLK rise.
 3. The first decision that reads VOUT high sets the start-up flag, which ends the burst for good. From then on the macro skips pulses, one transfer for each low decision.
 
-In run CI, VOUT reaches 2% of its final value 2.34 to 4.24 us after EN rises at 50 uA. A re-enable with VOUT still above its trip point reads high at its first decision after the wait, sets the flag at once and never bursts. At 50 uA, VOUT droops about 115 mV over 1.1 us with EN low and the wait, so a short burst runs before the flag is set. The largest overshoot of the re-enable bench was 12.6 mV (ff_hot, 5 uA, run CI).
+In run CI, VOUT reaches 2% of its final value 2.39 to 4.19 us after EN rises at 50 uA. A re-enable with VOUT still above its trip point reads high at its first decision after the wait, sets the flag at once and never bursts. At 50 uA, VOUT droops about 115 mV over 1.1 us with EN low and the wait, so a short burst runs before the flag is set. The largest overshoot of the re-enable bench was 11.1 mV (ff_hot, 5 uA, run CI).
 
 With EN low, the pump stops with PHA and PHB low, and the comparator's decision and its hold capacitors are cleared, so nothing of the last enable carries over. The divider string stays connected to VOUT, because cutting it would overstress its devices, so VOUT discharges through it at 2.0 uA (divider_ua of the divider bench at tt, run CI), about 2.8 mV/us on the on-chip capacitor with no other load. The disabled supply current is not a row of the sign-off. A scratch deck of the extracted core and the phase generator at tt measured 12.8 uA in the core while the clock runs and 10 nA once the clock stops low (see the note Core: hold capacitors' common mode after enable), so CLK should be stopped while the macro is disabled.
 
 ## Power
 
-At tt the macro draws 56.9 uA with no load (run CI), against 45 uA in the specification. The drawn core takes 38.1 uA of it in the osloop bench (26.2 uA in its static tails and bias and 7.6 uA switching its extracted wiring), and the phase generator drew about 16 uA in a scratch deck of its own in regulation (doc/phasegen.md, Supply current and simulation cost). An ideal doubler would draw exactly twice the load current. The efficiency at 50 uA is 44.5% at tt, against a stretch goal of 65%, and falls at light load, where the fixed current of the comparator and the phase generator dominates (see the efficiency curve).
+At tt the macro draws 57.3 uA with no load (run CI), against 45 uA in the specification. The drawn core takes 38.1 uA of it in the osloop bench (run CI) (26.2 uA in its static tails and bias and 7.6 uA switching its extracted wiring), and the phase generator drew about 16 uA in a scratch deck of its own in regulation (doc/phasegen.md, Supply current and simulation cost). An ideal doubler would draw exactly twice the load current. The efficiency at 50 uA is 45.2% at tt (run CI), against a stretch goal of 65%, and falls at light load, where the fixed current of the comparator and the phase generator dominates (see the efficiency curve).
 
 ## Area
 
@@ -129,10 +132,10 @@ The drawn core measures 43.92 um by 331.49 um, 14 559 um², from the bounding bo
 
 **Clock.** CLK must be 20 MHz with a 50% duty cycle. The offset phase, the tracking ramp and the latch phase are all timed from the two edges, and the benches drive CLK from a kit inv_4 with 200 ps edges at its input. A clock that stops high or low simply stops the regulation.
 
-**Supply.** The benches feed VDD from an ideal source, so the macro's demand on the supply network is not characterised. Each transfer draws about twice its output charge from VDD plus about 2 pC of overhead, about 20 pC at tt (charge_pc 9.16 pC and overhead_pc 1.97 pC of the pump bench, run CI), at a CLK edge. Local decoupling should hold the resulting dip well below the supply's margin. For example, 2 nF next to the macro keeps a 20 pC draw to about 10 mV.
+**Supply.** The benches feed VDD from an ideal source, so the macro's demand on the supply network is not characterised. Each transfer draws about twice its output charge from VDD plus about 2 pC of overhead, about 20 pC at tt (charge_pc 9.17 pC and overhead_pc 1.97 pC of the pump bench at tt, run CI), at a CLK edge. Local decoupling should hold the resulting dip well below the supply's margin. For example, 2 nF next to the macro keeps a 20 pC draw to about 10 mV.
 
-**VOUT loading.** VOUT is characterised from 0 to 50 uA of DC load on the on-chip 707 pF alone, and every row above holds there. Extra capacitance on VOUT lowers the ripple and slows the start-up. With 1 nF more at 50 uA (run C2, `make curves GROUPS=cextra` on commit 10ccbed, view X), the ripple falls to 9.3, 6.1 and 13.2 mV (tt, ss_cold, ff_hot) from 17.0, 10.6 and 25.9 mV, and the mean moves by less than 4 mV. The start-up from enable grows to 5.56, 7.99 and 4.44 us from 3.09, 4.24 and 2.34 us, so with 1 nF more the 5 us of the specification no longer holds at tt and ss_cold. The ripple falls to 0.51 to 0.57 of its value and the start-up grows 1.8 to 1.9 times, both by less than the ratio of the capacitances (1707 pF to 707 pF, 2.41).
+**VOUT loading.** VOUT is characterised from 0 to 50 uA of DC load on the on-chip 707 pF alone, and every row above holds there. Extra capacitance on VOUT lowers the ripple and slows the start-up. With 1 nF more at 50 uA (run C, view X), the ripple falls to 11.2, 5.1 and 12.7 mV (tt, ss_cold, ff_hot) from 19.0, 8.9 and 24.5 mV, and the mean moves by less than 4 mV. The start-up from enable grows to 5.54, 7.87 and 4.44 us from 3.04, 4.19 and 2.39 us, so with 1 nF more the 5 us of the specification no longer holds at tt and ss_cold. The ripple falls to 0.52 to 0.59 of its value and the start-up grows 1.8 to 1.9 times, both by less than the ratio of the capacitances (1707 pF to 707 pF, 2.41).
 
 ![Start-up with 1 nF more on VOUT](startup_cextra.png)
 
-Load steps were not simulated.
+**Load steps.** The transistor benches hold no load step, so the step from 5 to 50 uA and back was run through the model (view M, run L) at tt and code 10. The mean moves from 2.8001 V at 5 uA to 2.7969 V at 50 uA and back to 2.8007 V. The output dips 11.1 mV below its mean within 2 us of the rise and rises 9.6 mV above the 50 uA mean within 2 us of the fall, both about one transfer's step of 12.6 mV, and it never leaves the band that it settles in, widened by three sigma of the decision noise (3.5 mV). Pulse skipping has no loop filter to slew, so the first decision after the rise already pumps more often.

@@ -24,19 +24,19 @@ This is exact for a linear pump, because the capacitor that leaves takes its cha
 
 ## Parameters
 
-The model bench runs these decks at its corner through the sign-off's header and netlist, so the core is the extracted one. Every figure below is at tt from `signoff sim signoff/sugar_lift.toml model --corner tt -j 1`.
+The model bench runs these decks at its corner through the sign-off's header and netlist, so the core is the extracted one. Every figure below is at tt from the model bench in CI on 1462547 (`signoff run signoff/sugar_lift.toml`).
 
 | Parameter | Run | tt |
 |---|---|---|
 | ratio[0..15], R | model/decks/divider.sp, an operating point at each code with VOUT held at 2.80 V | ratio[8] 0.428564, R 1.400 MOhm |
-| offset | model/decks/trip.sp, divider, phase generator and core clocked, VOUT falling 1 mV a period from 5.1 us after EN | trip point 2.8301 V, +12.89 mV at TAP |
-| static offset (printed only, at tt alone) | benches/offset.sp on the nominal core | +2.69 mV |
-| noise | benches/noise.sp, noise_mv | 0.261 mV |
-| tracking_ns | CLK rise to PHL rise in the trip record | 8.63 ns |
-| Q(V), supply charge | pump deck written by model/blocks.tcl, one doubler on each held level of 2.2 to 3.0 V, a toggle every fourth period | 8.80 pC and 19.93 pC at 2.80 V |
-| C, i_leak | the same deck, a free output sunk by 50 uA, droop between toggles | 723.4 pF, -1.3 nA |
+| offset | model/decks/trip.sp, divider, phase generator and core clocked, VOUT held 45 mV above the divider's own level at code 8 and falling 1 mV a period from 5.1 us after EN | trip point 2.8302 V, +12.93 mV at TAP |
+| static offset (printed only, at tt alone) | benches/offset.sp on the nominal core | +2.68 mV (before the offset bench's search moved, see the note Offset bench: the search started before the loop had settled) |
+| noise | benches/noise.sp, noise_total_mv (the .noise estimate with the sampled kT/C and input terms) | 0.513 mV |
+| tracking_ns | CLK rise to PHL rise in the trip record | 8.43 ns |
+| Q(V), supply charge | pump deck written by model/blocks.tcl, one doubler on each held level of 2.2 to 3.0 V driven through and2_4 as by the phase generator, a toggle every fourth period | 9.00 pC and 20.12 pC at 2.80 V |
+| C, i_leak | the same deck, a free output sunk by 50 uA, droop between toggles | 723.4 pF, -1.4 nA |
 
-C comes from the block run, not from the netlist. The offset is the clocked trip point rather than the offset bench's figure, because on the divider the core draws about 35 nA from TAP through 340 kOhm and TAP sits 12 mV low (see the note Model: the static offset missed the tap's charge). The noise is the .noise estimate of the tracking phase, without the sampled kT/C and input terms. The supply charge covers the doubler alone, so the model's i(vdd) column is the doubler's current and not the macro's.
+C comes from the block run, not from the netlist. The offset is the clocked trip point rather than the offset bench's figure, because on the divider the core draws about 35 nA from TAP through 340 kOhm and TAP sits 12 mV low (see the note Model: the static offset missed the tap's charge). The noise is the .noise estimate of the tracking phase with the hold capacitors' sampled kT/C and the sampled input noise added, because every decision sees all three. The supply charge covers the doubler alone, so the model's i(vdd) column is the doubler's current and not the macro's.
 
 ## Agreement
 
@@ -44,41 +44,41 @@ The model bench runs the function bench's deck on the transistors beside the blo
 
 | Figure | Model | Transistors |
 |---|---|---|
-| vout_mean, V | 2.8345 | 2.8320 |
-| ripple_mv | 14.94 | 13.96 |
-| pump_duty_pct | 15.8 | 16.0 |
-| error_mv | 2.58 | |
+| vout_mean, V | 2.8359 | 2.8322 |
+| ripple_mv | 14.32 | 12.31 |
+| pump_duty_pct | 15.0 | 16.0 |
+| error_mv | 3.61 | |
 
-The run took 520 CPU seconds (245 s of wall time), of which the function deck takes about 245 s and the trip deck about 200 s. The figures were made with a stand-in of the phase generator's RTL. The RTL itself (rtl/files.f) was compiled into the model afterwards and gave the same mean at code 8 and tt (2.83454 V) and the same trim, but the whole bench was not rerun with it. The rest of the difference is likely the trip point's creep in the whole macro, which the function record shows rising by about 6 mV from 4.6 to 6.4 us while the trip run settles, and the pump's transfer within the offset phase, which the trip run leaves out.
+These figures are from the model bench in CI on 1462547, with the phase generator's RTL and the routed netlist generated from it. With the .noise figure alone as the decision noise (0.26 mV), the same bench had read 2.8345 V against 2.8322 V (error 2.3 mV, `signoff sim signoff/sugar_lift.toml model --corner tt -j 1` on 8e4586d, with and2_2 pump gates). In CI the function deck took 373 CPU seconds. The rest of the difference is likely the trip point's creep in the whole macro, which the function record shows rising by about 6 mV from 4.6 to 6.4 us while the trip run settles, and the pump's transfer within the offset phase, which the trip run leaves out.
 
 ## Corners
 
-The block runs at the other corners come from `signoff sim signoff/sugar_lift.toml model --corner tt,ss_cold,ff_hot -D model_mode=blocks -j 1`, the first step of `make yield` (ss_cold was rerun alone with `--corner ss_cold` once the offset bench ran at tt only, see the note Model: the offset bench does not bracket a trip point at ss_cold).
+The block runs at the three corners come from `signoff sim signoff/sugar_lift.toml model --corner tt,ss_cold,ff_hot -D model_mode=blocks -j 6`, the first step of `make yield JOBS=6` on 2235b5d. The offset bench runs at tt only (see the note Model: the offset bench does not bracket a trip point at ss_cold).
 
 | Parameter | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| trip point at code 8, V | 2.8301 | 2.8271 | 2.8321 |
-| offset at TAP, mV | 12.89 | 11.65 | 13.71 |
-| static offset, mV | 2.69 | | |
-| noise, mV | 0.261 | 0.215 | 0.308 |
+| trip point at code 8, V | 2.8302 | 2.8270 | 2.8312 |
+| offset at TAP, mV | 12.93 | 11.61 | 13.33 |
+| static offset, mV | 2.84 | | |
+| noise with the sampled terms, mV | 0.513 | 0.457 | 0.561 |
 | C, pF | 723.4 | 808.2 | 642.5 |
 | R, MOhm | 1.400 | 1.499 | 1.276 |
-| i_leak, nA | -1.3 | -3.1 | -0.7 |
-| tracking_ns | 8.63 | 10.01 | 8.70 |
-| Q at 2.6 / 2.8 / 3.0 V, pC | 11.21 / 8.80 / 6.33 | 7.59 / 4.89 / 2.13 | 13.63 / 11.50 / 9.31 |
-| supply charge at 2.8 V, pC | 19.93 | 12.22 | 25.59 |
-| step on the free output, mV | 12.30 | 6.45 | 17.82 |
+| i_leak, nA | -1.4 | -3.0 | -0.7 |
+| tracking_ns | 8.43 | 10.04 | 8.49 |
+| Q at 2.6 / 2.8 / 3.0 V, pC | 11.41 / 9.00 / 6.54 | 7.89 / 5.18 / 2.43 | 13.79 / 11.66 / 9.48 |
+| supply charge at 2.8 V, pC | 20.12 | 12.50 | 25.69 |
+| step on the free output, mV | 12.56 | 6.79 | 18.05 |
 
-With these parameters and the typical-trim code held, the model reads close to the regulate bench of the transistors (figures of the model from model_backend::measure with a 16 us run, noise seed 1; those of the transistors from the results table of the README, CI on 2fc0081):
+With these parameters and the typical-trim code held, the model reads close to the regulate bench of the transistors (figures of the model from model_backend::measure with a 16 us run and noise seed 1, in a scratch Tcl loop over the parameter files of `make yield` on 2235b5d; those of the transistors from the results table of the README, CI on 1462547):
 
 | Corner, load | Model, code 10, V | Transistors, code 10, V |
 |---|---|---|
-| tt, 5 uA | 2.7999 | 2.798 |
-| tt, 50 uA | 2.7969 | 2.793 |
-| ss_cold, 5 uA | 2.7937 | 2.791 |
-| ss_cold, 50 uA | 2.7911 | 2.784 |
-| ff_hot, 5 uA | 2.8046 | 2.804 |
-| ff_hot, 50 uA | 2.8014 | 2.799 |
+| tt, 5 uA | 2.8003 | 2.7987 |
+| tt, 50 uA | 2.7968 | 2.7926 |
+| ss_cold, 5 uA | 2.7941 | 2.7905 |
+| ss_cold, 50 uA | 2.7914 | 2.7857 |
+| ff_hot, 5 uA | 2.8040 | 2.8020 |
+| ff_hot, 50 uA | 2.8006 | 2.7977 |
 
 Note that the model's run starts from enable and the regulate bench from the running state, and the windows differ, so this is a check and not a row.
 
@@ -88,7 +88,7 @@ model/yield.tcl runs the production procedure (trim::run with model_backend::mea
 
 | Input | Run | Figure |
 |---|---|---|
-| offset | the offset bench's 30 seeds at tt on the drawn core, less the nominal core's static offset | mean -0.03 mV, sigma 2.00 mV at TAP |
+| offset | the offset bench's 30 seeds at tt on the drawn core, less the nominal core's static offset (+2.84 mV) | mean -0.50 mV, sigma 1.87 mV at TAP |
 | divider | the divider bench's 30 samples at tt, vout_code8 less the nominal | mean -0.14 mV, sigma 2.82 mV at VOUT |
 | corners | the model bench's block runs at tt, ss_cold and ff_hot | see Corners |
 
@@ -96,11 +96,11 @@ model/yield.tcl runs the production procedure (trim::run with model_backend::mea
 |---|---|
 | within 20 mV after the trim at tt | 1000 of 1000 (100%) |
 | within 50 mV at tt, ss_cold and ff_hot, code held, 5 and 50 uA | 1000 of 1000 (100%) |
-| largest error after the trim | 10.2 mV (mean 4.0 mV) |
-| codes chosen | 9 (88), 10 (895), 11 (17) |
-| output at the held code, least to greatest | tt 2.7887 to 2.8110 V, ss_cold 2.7828 to 2.8048 V, ff_hot 2.7934 to 2.8158 V |
+| largest error after the trim | 11.6 mV (mean of the magnitudes 4.1 mV) |
+| codes chosen | 9 (103), 10 (884), 11 (13) |
+| output at the held code, least to greatest | tt 2.7883 to 2.8116 V, ss_cold 2.7820 to 2.8053 V, ff_hot 2.7915 to 2.8151 V |
 
-These figures come from `tclsh model/yield.tcl build/yield 1000` (about 11 minutes of one core) on the inputs of `make yield`'s three sign-off runs. The offset seeds took 1614 CPU seconds and the divider samples 64 s. The decision noise enters every sample with its own seed. The offset mismatch is the drawn core's offset after cancellation as the offset bench measures it, which is 2.00 mV sigma against the specification's 1.5 mV (an open row), so the yield holds with the core as it is.
+These figures come from `make yield JOBS=6` on 2235b5d, whose last step stopped on an undefined variable of model/yield.tcl and was rerun alone (`tclsh model/yield.tcl build/yield 1000`, about 11 minutes of one core) on 20ab2db, which defines it, with the first's three sign-off runs as its inputs. The decision noise enters every sample with its own seed. The offset mismatch is the drawn core's offset after cancellation as the offset bench measures it, which is 1.87 mV sigma against the specification's 1.5 mV (an open row), so the yield holds with the core as it is.
 
 ## Load step
 
@@ -108,14 +108,14 @@ model/loadstep.tcl runs the model at tt and the typical-trim code (10) from enab
 
 | Figure | Result |
 |---|---|
-| mean at 5 uA before the step | 2.7996 V |
-| mean at 50 uA | 2.7970 V |
-| mean at 5 uA after the step | 2.7997 V |
-| lowest output within 2 us of the rise, below the mean before it | 11.2 mV |
-| highest output within 2 us of the fall, above the mean at 50 uA | 9.3 mV |
+| mean at 5 uA before the step | 2.8001 V |
+| mean at 50 uA | 2.7969 V |
+| mean at 5 uA after the step | 2.8007 V |
+| lowest output within 2 us of the rise, below the mean before it | 11.1 mV |
+| highest output within 2 us of the fall, above the mean at 50 uA | 9.6 mV |
 | recovery after the rise and after the fall | 0 us |
 
-Recovery is the time after a step until the output stays inside the band that it settles in, taken over the last 10 us of that load and widened by 2 mV for the decision noise. Pulse skipping has no loop filter to slew, so the first decision after the rise already pumps more often and the output never leaves that band. The droop and the overshoot are mostly the ripple itself (a 12 mV step at tt). These figures come from `tclsh model/loadstep.tcl build/loadstep` on the tt parameter file of the yield's block runs.
+Recovery is the time after a step until the output stays inside the band that it settles in, taken over the last 10 us of that load and widened by three sigma of the decision noise at VOUT (3.5 mV at tt), so that single noisy decisions do not count as a departure. With the 2 mV of the first version and the larger noise figure, one peak late in the 50 uA stretch read as a recovery of 23.7 us. Pulse skipping has no loop filter to slew, so the first decision after the rise already pumps more often and the output never leaves that band. The droop and the overshoot are mostly the ripple itself (a 12.6 mV step at tt). These figures come from the steps of `make loadstep` on fae1f22 (`signoff sim signoff/sugar_lift.toml model --corner tt -D model_mode=blocks -j 1 --out build/loadstep/blocks`, then `tclsh model/loadstep.tcl build/loadstep`), without its layout rebuild.
 
 ## Runs
 
