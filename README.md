@@ -37,7 +37,7 @@ An integrator should start with the datasheet (doc/datasheet.md): pins, electric
 
 ## Results
 
-Every figure below is from the whole sign-off run in CI, `signoff run signoff/sugar_lift.toml` on a fresh clone of commit 1462547, at the specification's corners: tt (1.80 V, 27 C), ss_cold (ss, 1.62 V, -40 C, resistors and capacitors high) and ff_hot (ff, 1.98 V, 85 C, resistors and capacitors low), except the offset row, whose bench changed after that run (see below). The view column says what was simulated. X is transistors in ngspice with the core (comparator, offset loop and bias) from its drawn and extracted layout and the other blocks that the bench holds from their schematics, the phase generator's logic from the flow's routed netlist. S is schematic alone, M the real-number model against view X, and L the logic in Icarus or the OpenROAD flow. The noise figures are the same on the core alone in `signoff run signoff/core.toml`, which ends SIGNOFF PASS. Rows over their limit are open items on the list in signoff/pending.
+Every figure below is from the whole sign-off run in CI, `signoff run signoff/sugar_lift.toml` on a fresh clone of commit b49debc, at the specification's corners: tt (1.80 V, 27 C), ss_cold (ss, 1.62 V, -40 C, resistors and capacitors high) and ff_hot (ff, 1.98 V, 85 C, resistors and capacitors low). The run on 1462547 gave the same figures, except that one seed of the offset row had no figure (see below). The view column says what was simulated. X is transistors in ngspice with the core (comparator, offset loop and bias) from its drawn and extracted layout and the other blocks that the bench holds from their schematics, the phase generator's logic from the flow's routed netlist. S is schematic alone, M the real-number model against view X, and L the logic in Icarus or the OpenROAD flow. The noise figures are the same on the core alone in `signoff run signoff/core.toml`, which ends SIGNOFF PASS. Rows over their limit are open items on the list in signoff/pending.
 
 | Figure | Limit | View | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|
@@ -82,13 +82,13 @@ The project's own rows, from the design reviews:
 
 The four planted faults are caught in the same run: a cross-coupled PMOS width in the core (tracking_gain, 8.83 at tt), a divider tap segment with a slipped decimal point (trim_direction_10, 153 mV), and a registered decision in the phase generator's RTL (logic_bench, 113 failures) in this sign-off, and a hold-plate via left out of the core's layout in the core's own (LVS).
 
-The comparator offset after cancellation reads 1.87 mV sigma over the 30 fixed seeds on the drawn core (mean +2.34 mV) against 1.5 mV, from `signoff sim signoff/sugar_lift.toml offset --corner tt -j 4` on 2235b5d, and stays open with its attempts (doc/notes/core-offset-residual.md). That commit starts the offset bench's search once the offset loop has settled after ENA. In CI on 1462547 the earlier search left seed 6 without a figure (note Offset bench: the search started before the loop had settled). The drawn core trips high, so the production trim moves the typical-trim code from 8 to 10. Most of that is the charge that the clocked core draws from TAP through the divider string's 340 kOhm, which leaves TAP 12 mV below the string's level (note Model: the static offset missed the tap's charge). With the noise of the hold capacitors' kT/C and of the sampled input added, the noise estimate is 0.51 / 0.46 / 0.56 mV. The comparator's tracking interval comes from one current-starved ramp in the phase generator (8.2 / 9.8 / 8.4 ns at tt / ss_cold / ff_hot, doc/phasegen.md), and the whole-macro benches hold the time step to 0.5 ns so that the latch's decision does not follow the step.
+The comparator offset after cancellation reads 1.87 mV sigma over the 30 fixed seeds on the drawn core (mean +2.34 mV) against 1.5 mV, the same in CI on b49debc and in `signoff sim signoff/sugar_lift.toml offset --corner tt -j 4` on 2235b5d, and stays open with its attempts (doc/notes/core-offset-residual.md). Since 2235b5d the offset bench starts its search once the offset loop has settled after ENA. In CI on 1462547 the earlier search left seed 6 without a figure (note Offset bench: the search started before the loop had settled). The drawn core trips high, so the production trim moves the typical-trim code from 8 to 10. Most of that is the charge that the clocked core draws from TAP through the divider string's 340 kOhm, which leaves TAP 12 mV below the string's level (note Model: the static offset missed the tap's charge). With the noise of the hold capacitors' kT/C and of the sampled input added, the noise estimate is 0.51 / 0.46 / 0.56 mV. The comparator's tracking interval comes from one current-starved ramp in the phase generator (8.2 / 9.8 / 8.4 ns at tt / ss_cold / ff_hot, doc/phasegen.md), and the whole-macro benches hold the time step to 0.5 ns so that the latch's decision does not follow the step.
 
 The decision noise does not appear in the transient runs, which are noiseless. Its share of the ripple is estimated from the noise figure: 0.56 mV rms at TAP (ff_hot, with the sampled terms) is 1.31 mV rms at VOUT, which spreads the trip level by about ±3.9 mV (±3 sigma) on top of the transient ripple.
 
 ## Model
 
-A real-number SystemVerilog model (described on the page Real-number model) steps from edge to edge with the phase generator's RTL and with parameters from block runs at the same corner. At tt it reads a mean of 2.8359 V at code 8 and 25 uA against 2.8322 V on the transistors, an error of 3.6 mV against 15 mV (the model bench in CI on 1462547, the core extracted, the other blocks schematic). The model takes the comparator's offset from a clocked run of the divider and the core, and its decision noise from the noise bench with the sampled terms added. Through the model, the production trim passes every one of 1000 mismatch samples (`make yield`, doc/model.md).
+A real-number SystemVerilog model (described on the page Real-number model) steps from edge to edge with the phase generator's RTL and with parameters from block runs at the same corner. At tt it reads a mean of 2.8359 V at code 8 and 25 uA against 2.8322 V on the transistors, an error of 3.6 mV against 15 mV (the model bench in CI on b49debc and on 1462547, the core extracted, the other blocks schematic). The model takes the comparator's offset from a clocked run of the divider and the core, and its decision noise from the noise bench with the sampled terms added. Through the model, the production trim passes every one of 1000 mismatch samples (`make yield`, doc/model.md).
 
 ## Running it
 

@@ -41,7 +41,7 @@ The figures hold at the typical-trim code (10), with 0 to 50 uA on VOUT and only
 
 Every figure names its view and its run:
 - View X is transistors in ngspice, with the core (comparator, offset loop and bias) simulated from its drawn and extracted layout and every other block that the bench holds (doubler, divider, phase generator) from its schematic with estimated wire loads. The phase generator's logic is the OpenROAD flow's routed netlist of its RTL, with the flow's wire capacitances. The regulate, start-up and re-enable benches hold the whole macro. View S is the schematic alone, view E the extracted core alone, and view M the real-number model.
-- Run CI is the whole sign-off, `signoff run signoff/sugar_lift.toml`, on a fresh clone of commit 1462547, and for view E `signoff run signoff/core.toml` in the same CI run. Run C is `make curves` on commit 0c99c20 (regulate, start-up and the group with 1 nF more on VOUT), which simulates the same design as 1462547 (doc/curves.md lists the commands). Run O is the offset bench's 30 seeds, `signoff sim signoff/sugar_lift.toml offset --corner tt -j 4` on commit 2235b5d, after the search of that bench was made to start once the offset loop has settled. Run Y is `make yield JOBS=6` through the model on commit 2235b5d, and run L the steps of `make loadstep` (its block runs at tt and model/loadstep.tcl) on fae1f22.
+- Run CI is the whole sign-off, `signoff run signoff/sugar_lift.toml`, on a fresh clone of commit b49debc, and for view E `signoff run signoff/core.toml` in the same CI run. The run on 1462547 gave the same figures except the offset row. Run C is `make curves` on commit 0c99c20 (regulate, start-up and the group with 1 nF more on VOUT), which simulates the same design as 1462547 (doc/curves.md lists the commands). Run O is the offset bench's 30 seeds, `signoff sim signoff/sugar_lift.toml offset --corner tt -j 4` on commit 2235b5d, after the search of that bench was made to start once the offset loop has settled, and run CI gives the same 1.87 mV. Run Y is `make yield JOBS=6` through the model on commit 2235b5d, and run L the steps of `make loadstep` (its block runs at tt and model/loadstep.tcl) on fae1f22.
 
 | Parameter | Conditions | Min | Typ | Max | Limit | Unit | View | Run |
 |---|---|---|---|---|---|---|---|---|
