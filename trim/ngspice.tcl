@@ -1,5 +1,6 @@
 # ngspice back end of the trim procedure: one regulate run at a given code
 source [file join [file dirname [info script]] .. measure record.tcl]
+source [file join [file dirname [info script]] .. model simulate.tcl]
 
 namespace eval ngspice_backend {
     variable root [file normalize [file join [file dirname [info script]] ..]]
@@ -21,6 +22,8 @@ proc ngspice_backend::setup {folder_name} {
     if {[info exists ::env(SIGNOFF_HEADER)] && [info exists ::env(SIGNOFF_NETLIST)]} {
         set header [file normalize $::env(SIGNOFF_HEADER)]
         set netlist [file normalize $::env(SIGNOFF_NETLIST)]
+        set simulate::header $header
+        set simulate::netlist $netlist
         return
     }
     if {![info exists ::env(PDK_ROOT)]} {
@@ -32,42 +35,24 @@ proc ngspice_backend::setup {folder_name} {
     puts $handle ".lib $kit tt\n.temp 27\n.param vdd=1.8\n.param vref=1.2"
     close $handle
     set netlist [file join $root cells sugar_lift.spice]
+    set simulate::header $header
+    set simulate::netlist $netlist
     set handle [open [file join $folder .spiceinit] w]
     puts $handle "set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\nset norefvalue"
     close $handle
 }
 
-# The regulate bench at a code and 25 uA. Its own includes are replaced by the
-# header and netlist, then the top level and the kit's cells for the bench's
-# drivers; ngspice keeps the first definition of a subcircuit, so the given
-# netlist wins over the schematic that the top level includes again.
+# The regulate bench at a code and 25 uA, built as the model's block decks are
+# (simulate::prepare). The committed typical-trim include is left out, since the
+# code is the one under measurement.
 proc ngspice_backend::deck {code} {
     variable root
-    variable header
-    variable netlist
     variable load
-    set cells [file join $::env(PDK_ROOT) sky130A libs.ref sky130_fd_sc_hd spice sky130_fd_sc_hd.spice]
     set handle [open [file join $root benches regulate.sp] r]
-    set bench [split [read $handle] "\n"]
+    set bench [read $handle]
     close $handle
-
-    set lines [list "* trim measurement at code $code" ".include $header" ".include $netlist" \
-        ".include [file join $root cells sugar_lift.spice]" ".include $cells" \
-        ".param trim_code=$code iload=$load"]
-    foreach line [lrange $bench 1 end] {
-        if {[regexp {^\.include\s+(\S+)} $line -> path]} {
-            switch -- $path {
-                cells/sugar_lift.spice - trim/typical_trim.spice {
-                    continue
-                }
-                default {
-                    set line ".include [file join $root $path]"
-                }
-            }
-        }
-        lappend lines $line
-    }
-    return [join $lines "\n"]
+    set bench [regsub -line -all {^\.include\s+trim/typical_trim\.spice\s*$\n?} $bench ""]
+    return [simulate::prepare $bench [dict create trim_code $code iload $load]]
 }
 
 # Mean output at a code, in volts.
