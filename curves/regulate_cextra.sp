@@ -26,7 +26,7 @@ clag phase_lag 0 1p
 bcount 0 count i=1e8*abs(v(phase_level) - v(phase_lag))
 ccount count 0 1
 rcount count 0 1T
-.save v(count)
+.save v(count) v(xdut.tap)
 .csparam count_stop={intervals + (iload >= 20u ? 6 : 2) - 0.1}
 
 .param tmax=0.5n
@@ -37,6 +37,6 @@ run
 rusage time totiter traniter tranpoints accept rejected
 set wr_singlescale
 set wr_vecnames
-wrdata record.txt v(vout) v(vdd) v(clk) v(en) v(xdut.dec) v(xdut.pha) i(vdd) i(vload)
+wrdata record.txt v(vout) v(vdd) v(clk) v(en) v(xdut.dec) v(xdut.pha) i(vdd) i(vload) v(xdut.tap)
 .endc
 .end

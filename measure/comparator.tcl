@@ -68,27 +68,70 @@ proc comparator::offset {table} {
     return [expr {500.0 * ($highest_low + $lowest_high)}]
 }
 
-# Largest deviation of TAP from its value just before each PHOS or PHL edge,
-# over the edges of the last four periods, in mV.
-proc comparator::kickback {table} {
+# TAP against the string's own level, from one record with VOUT held. The level is TAP
+# at time zero, before the clock has run. TAP is read from 2 us after EN rises, once it
+# has settled, for at least 400 ns. Every decision there must go the way that VOUT was
+# held for (expect pump or skip), which DEC shows when PHL falls. Returns the peak and
+# the mean deviation in mV, the mean signed (negative where TAP sits low).
+proc comparator::tap_deviation {table expect} {
     set times [window::column $table time]
     set level [window::threshold $table]
     set tap [window::column $table v(tap)]
-    set edges [lsort -real [concat \
-        [window::crossings $times [window::column $table v(phos)] $level both] \
-        [window::crossings $times [window::column $table v(phl)] $level both]]]
-    if {[llength $edges] < 17} {
-        error "the record holds [llength $edges] phase edges, fewer than four periods"
+    if {[lindex $times 0] != 0} {
+        error "the record starts at [lindex $times 0] s, not at time zero"
     }
-    set edges [lrange $edges end-16 end]
-    set worst 0.0
-    for {set i 0} {$i < 16} {incr i} {
-        set edge [lindex $edges $i]
-        set reference [window::sample $times $tap [expr {$edge - 0.1e-9}]]
-        lassign [window::extremes $times $tap $edge [lindex $edges $i+1]] low high
-        set worst [expr {max($worst, $high - $reference, $reference - $low)}]
+    set enabled [window::crossings $times [window::column $table v(en)] $level rise]
+    if {[llength $enabled] == 0} {
+        error "EN never rises in the record"
     }
-    return [expr {1000.0 * $worst}]
+    set from [expr {[lindex $enabled 0] + 2e-6}]
+    set to [lindex $times end]
+    if {$to - $from < 400e-9} {
+        error "the record ends [format %.0f [expr {1e9 * ($to - $from)}]] ns after TAP has settled, short of 400 ns"
+    }
+
+    set decisions 0
+    set pumping 0
+    foreach edge [window::crossings $times [window::column $table v(phl)] $level fall] {
+        if {$edge > $from} {
+            incr decisions
+            incr pumping [expr {[window::sample $times [window::column $table v(dec)] $edge] >= $level}]
+        }
+    }
+    if {$decisions < 5} {
+        error "the settled record holds $decisions decisions, fewer than five"
+    }
+    switch -- $expect {
+        skip {
+            if {$pumping > 0} {
+                error "VOUT is not held above the trip point: $pumping of $decisions decisions pump"
+            }
+        }
+        pump {
+            if {$pumping < $decisions} {
+                error "VOUT is not held below the trip point: [expr {$decisions - $pumping}] of $decisions decisions skip"
+            }
+        }
+        default {
+            error "expect must be pump or skip, not '$expect'"
+        }
+    }
+
+    set string [lindex $tap 0]
+    lassign [window::extremes $times $tap $from $to] low high
+    set peak [expr {max($high - $string, $string - $low)}]
+    set mean [expr {[window::average $times $tap $from $to] - $string}]
+    return [list [expr {1000.0 * $peak}] [expr {1000.0 * $mean}]]
+}
+
+# Kickback figures from the records with VOUT above and below the trip point, as a dict.
+# kickback_mv is the larger peak of the two.
+proc comparator::kickback {skip pump} {
+    lassign [tap_deviation $skip skip] skip_peak skip_mean
+    lassign [tap_deviation $pump pump] pump_peak pump_mean
+    return [dict create kickback_mv [expr {max($skip_peak, $pump_peak)}] \
+        kickback_skip_mv $skip_peak kickback_pump_mv $pump_peak \
+        tap_skip_mv $skip_mean tap_pump_mv $pump_mean]
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
@@ -100,8 +143,14 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
         if {![info exists ::env(SIGNOFF_DIR)]} {
             error "SIGNOFF_DIR is not set"
         }
-        set table [window::read_table [file join $::env(SIGNOFF_DIR) $bench.txt]]
-        puts [format "%s_mv = %.6g" $bench [comparator::$bench $table]]
+        if {$bench eq "offset"} {
+            set table [window::read_table [file join $::env(SIGNOFF_DIR) offset.txt]]
+            puts [format "offset_mv = %.6g" [comparator::offset $table]]
+        } else {
+            set skip [window::read_table [file join $::env(SIGNOFF_DIR) kickback_skip.txt]]
+            set pump [window::read_table [file join $::env(SIGNOFF_DIR) kickback_pump.txt]]
+            window::print [comparator::kickback $skip $pump]
+        }
     } message]} {
         puts stderr "comparator: $message"
         exit 1

@@ -12,7 +12,10 @@ proc figures {bench table} {
             if {$first eq ""} {
                 error "the pump never toggles"
             }
-            return [window::figures $table [window::regulated $table $first]]
+            set window [window::regulated $table $first]
+            set figures [window::figures $table $window]
+            dict set figures tap_shift_mv [window::tap_shift $table $window]
+            return $figures
         }
         function {
             return [window::figures $table [window::after_startup $table]]

@@ -255,6 +255,23 @@ proc window::figures {table window} {
     return $result
 }
 
+# TAP's mean over a window less the string's own level at VOUT's mean, in mV. The
+# string's ratio is TAP over VOUT at time zero, before the clock has run.
+proc window::tap_shift {table window} {
+    set times [column $table time]
+    set vout [column $table v(vout)]
+    set tap [column $table v(xdut.tap)]
+    if {[lindex $times 0] != 0} {
+        error "the record starts at [lindex $times 0] s, not at time zero"
+    }
+    set ratio [expr {[lindex $tap 0] / double([lindex $vout 0])}]
+    set start [dict get $window start]
+    set end [dict get $window end]
+    set mean_tap [average $times $tap $start $end]
+    set mean_vout [average $times $vout $start $end]
+    return [expr {1000.0 * ($mean_tap - $ratio * $mean_vout)}]
+}
+
 # Start-up time from EN at 50% to the last entry of VOUT into +-share of mean.
 # Returns seconds. VOUT must lie inside the band at the end of the record.
 proc window::settling {table mean share} {

@@ -5,9 +5,10 @@
 # falling edge. Each pumping decision gives `per_pump` PHA edges, 2 ns after the
 # falling edge and, for the second, 27 ns after it. VOUT steps up by `step` at
 # each toggle (by `first_step` at the first one) and falls by `droop` volts per
-# second; EN rises at `enable` s.
+# second; EN rises at `enable` s. TAP is `ratio` times VOUT, and `tap_shift` lower or
+# higher from EN on.
 proc synthetic {pattern args} {
-    array set option {start 2.795 step 0.010 first_step {} droop 1e5 per_pump 1 enable 20e-9 idd 60e-6 load 50e-6 supply 1.8 dt 0.25e-9}
+    array set option {ratio 0.42856 tap_shift 0.0 start 2.795 step 0.010 first_step {} droop 1e5 per_pump 1 enable 20e-9 idd 60e-6 load 50e-6 supply 1.8 dt 0.25e-9}
     array set option $args
     if {$option(first_step) eq ""} {
         set option(first_step) $option(step)
@@ -31,7 +32,7 @@ proc synthetic {pattern args} {
     set stop [expr {$count * $period}]
     set steps [expr {int(round($stop / $option(dt)))}]
     set high $option(supply)
-    foreach name {time v(vout) v(vdd) v(clk) v(en) v(xdut.dec) v(xdut.pha) i(vdd) i(vload)} {
+    foreach name {time v(vout) v(vdd) v(clk) v(en) v(xdut.dec) v(xdut.pha) i(vdd) i(vload) v(xdut.tap)} {
         set column($name) {}
     }
     for {set i 0} {$i <= $steps} {incr i} {
@@ -71,13 +72,15 @@ proc synthetic {pattern args} {
             + ($option(first_step) - $option(step)) * min($moved, 1.0)}]
         set enable [expr {$t < $option(enable) ? 0.0 : $high}]
 
-        foreach name {time v(vout) v(vdd) v(clk) v(en) v(xdut.dec) v(xdut.pha) i(vdd) i(vload)} \
-            value [list $t $vout $high $clock $enable $decision $pha [expr {-$option(idd)}] $option(load)] {
+        set tap [expr {$option(ratio) * $vout + ($enable > 0 ? $option(tap_shift) : 0.0)}]
+
+        foreach name {time v(vout) v(vdd) v(clk) v(en) v(xdut.dec) v(xdut.pha) i(vdd) i(vload) v(xdut.tap)} \
+            value [list $t $vout $high $clock $enable $decision $pha [expr {-$option(idd)}] $option(load) $tap] {
             lappend column($name) $value
         }
     }
     set table [dict create]
-    foreach name {time v(vout) v(vdd) v(clk) v(en) v(xdut.dec) v(xdut.pha) i(vdd) i(vload)} {
+    foreach name {time v(vout) v(vdd) v(clk) v(en) v(xdut.dec) v(xdut.pha) i(vdd) i(vload) v(xdut.tap)} {
         dict set table $name $column($name)
     }
     return $table

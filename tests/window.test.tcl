@@ -50,6 +50,13 @@ foreach name {ripple_mv pump_duty_pct toggles_per_pump idd_ua} {
 }
 check "large first toggle lifts the mean by the extra step" {expr {[dict get $high vout_mean] - [dict get $usual vout_mean]}} 0.012 1e-9
 
+# TAP against the string's level in the regulated window
+check "TAP on the string reads no shift" {dict get [figures regulate [synthetic $alternate]] tap_shift_mv} 0.0 1e-6
+check "TAP low by 8 mV" {dict get [figures regulate [synthetic $alternate tap_shift -0.008]] tap_shift_mv} -8.0 1e-6
+check "TAP high by 3 mV" {dict get [figures regulate [synthetic $alternate tap_shift 0.003]] tap_shift_mv} 3.0 1e-6
+check "the ratio comes from time zero" {dict get [figures regulate [synthetic $alternate ratio 0.4343 tap_shift -0.005]] tap_shift_mv} -5.0 1e-6
+check_error "regulate record without TAP" {figures regulate [dict remove [synthetic $alternate] v(xdut.tap)]} "*no column v(xdut.tap)*"
+
 # records that cannot give a regulated window
 set short [synthetic {0 1 0 1 0 0 0 0}]
 check_error "fewer than two intervals" {window::regulated $short 0} "*fewer than two*"
