@@ -10,14 +10,13 @@ set rows {
     {nmos {T D xml1a xml2a xml2b xml1b D T}}
     {pmos {T D xmx1a xmx2a T xmx2b xmx1b D T}}
     {pmos {T D xmd1a xmd2a xmd1b xmd2b T xmd2c xmd1c xmd2d xmd1d D T}}
-    {pmos {T xmks1 xmik1 D xmis1a xmis2a xmis2b xmis1b D xmik2 xmks2 T}}
+    {pmos {T xmks1a xmks1b xmik1a xmik1b xmik1c xmik1d D xmis1a xmis2a T xmis2b xmis1b D xmik2d xmik2c xmik2b xmik2a xmks2b xmks2a T}}
     {nmos {T D xmta xmcta xmtb xmata xmtc xmctb xmtd xmcs T xmbd xmcte xmboff
            T D xmth xmctd xmtg xmatb xmtf xmctc xmte D T}}
     {nmos {T D xmc1a xmc2a xmc2b xmc1b D T}}
     {nmos {T D xma1a xma2a xma2b xma1b D T}}
     {nmos {T D xmi1a xmi2a D T} ring}
     {nmos {T D xmi2b xmi1b D T} ring}
-    {nmos {T xmsa1n xmda1n xmsb1n xmdb1n T xmdb2n xmsb2n xmda2n xmsa2n T}}
     {pmos {T xmsa1p xmda1p xmsb1p xmdb1p T xmdb2p xmsb2p xmda2p xmsa2p T}}
     {nmos {T xmh1n xmhd1n xmhc1 T xmoeqn T xmhc2 xmhd2n xmh2n T}}
     {pmos {T xmh1p xmhd1p xmoeqp xmhd2p xmh2p T}}
