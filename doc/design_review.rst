@@ -27,7 +27,7 @@ Serious
      - toggles_per_pump 1 at 5 and 50 uA, at every corner
    * - S3
      - Behind the transmission-gate tree, the comparator's kickback landed on about 25 fF at TAP, giving 50 to 80 mV at ss_cold.
-     - A capacitive divider of 1.75 pF on TAP in the code-8 ratio, and transmission-gate input switches with half-size dummies.
+     - A capacitive divider of 1.75 pF on TAP in the code-8 ratio, and input switches with half-size dummies (transmission gates until K1).
      - ``signoff sim signoff/sugar_lift.toml kickback --corner tt`` (kickback row, at most 5 mV, every corner).
      - kickback_mv 0.53 (ss_cold 0.66, ff_hot 0.39)
    * - S4
@@ -253,7 +253,7 @@ The phase generator's logic moved into RTL (rtl/phasegen_logic.sv), which the st
      - see L3
    * - G3
      - With the offset bench's static offset the model read 2.810 V at code 8 and 25 uA against 2.832 V on the transistors. The clocked core draws about 1.75 fC a period from TAP through the string's 340 kOhm, which leaves TAP 12 mV below the string's level.
-     - The model's offset is the trip point of a clocked run of the divider, the phase generator and the core (model-tap-charge.md). The charge itself stays open as trip_offset.
+     - The model's offset is the trip point of a clocked run of the divider, the phase generator and the core (model-tap-charge.md). The charge itself was cut later (K1).
      - ``signoff sim signoff/sugar_lift.toml model --corner tt`` (model_agreement)
      - error_mv 2.3 (model 2.8345 V, transistors 2.8322 V) on 8e4586d, before the changes of L3 and L5; 3.6 in CI on 1462547 after them
    * - G4
@@ -296,3 +296,8 @@ The phase generator's logic moved into RTL (rtl/phasegen_logic.sv), which the st
      - Sentence corrected.
      - reading of cells/doubler.spice
      - none
+   * - K1
+     - Serious. TAP sat 10 to 16 mV low: each period it recharged G1 (52 fF) and the gate charge of a 0.28 V drain step.
+     - Wider keepers, PMOS input switches, smaller pair (core-tap-charge.md).
+     - kickback
+     - 3.50 / 3.65 / 2.85 mV, CI on 070969b

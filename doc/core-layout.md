@@ -15,11 +15,11 @@ The devices sit in horizontal rows, centred on one vertical axis. The right half
 | logic NMOS, logic PMOS | set and reset pull-downs, latch tail, equalizer, precharge, diode switches | set side left, reset side right |
 | latch NMOS | latch pair | A B B A, dummies at both ends |
 | cross-coupled PMOS, diode PMOS | latch-node loads, two cross-coupled fingers of 2 um and four diode fingers of 1.5 um a side | A B on the left, mirrored on the right, dummies |
-| drain switches | drain switches and keepers | A B B A, keepers outside |
+| drain switches | drain switches, keepers (four 2.5/0.5 fingers a side) and the keepers' switches | A B B A with a tap between, keepers and their switches outside |
 | tails and bias | input, aux and correction tails, bias diode, common-mode sink | one interdigitated row, unit devices of 1/1 with the two 2/1 aux tails among them |
 | correction pair, aux pair | | A B B A each, dummies |
 | input pair | two rows | cross-quad (A B over B A), dummies, one p+ guard ring round both rows |
-| input switches | NMOS row, then PMOS row | positive gate left, negative gate right |
+| input switches | one PMOS row, switches and half-size dummies | positive gate left, negative gate right |
 | hold switches | NMOS row with the clear switches, then PMOS row | |
 | aux loads | PMOS current sources and the switch in their common source | A B B A |
 | common-mode and zero resistors | 300 um lines (8 segments) and 10 um lines | |
@@ -40,41 +40,42 @@ Every port is labelled on metal in the top cell, and so is every inner net that 
 
 ## Results
 
-The sign-off of the core alone is `signoff run signoff/core.toml -j 1`. It ends SIGNOFF PASS: no error in the kit's KLayout deck or in Magic's full rules, LVS matching 154 devices and 10 ports, the planted hold-plate fault caught by LVS, and the noise row on the extracted core.
+The sign-off of the core alone is `signoff run signoff/core.toml -j 1`. It ends SIGNOFF PASS: no error in the kit's KLayout deck or in Magic's full rules, LVS matching 154 devices and 10 ports, the planted hold-plate fault caught by LVS, and the noise row on the extracted core. The core's bounding box is 13 937 um².
 
 | Figure | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| Input-referred noise (.noise estimate), extracted core | at most 0.8 mV | 0.261 | 0.215 | 0.308 |
+| Input-referred noise (.noise estimate), extracted core | at most 0.8 mV | 0.280 | 0.237 | 0.326 |
 
-The wiring capacitance of the matched nets below is the sum of the extracted capacitors on each net (to every other net), read from build/extracted/core.spice after `signoff extract signoff/core.toml core`. The schematic's estimates were 4 fF on Y, 3 fF on L, 4 fF on O and H and 3 fF on G. The first column pair is the layout with 20 load fingers of 0.5 um a side on each latch node, the second the present one with six wider fingers, 10 um zero resistors and the shielded clock routing.
+The wiring capacitance of the matched nets below is the sum of the extracted capacitors on each net (to every other net), read from build/extracted/core.spice after `signoff extract signoff/sugar_lift.toml core`. The schematic's estimates were 4 fF on Y, 3 fF on L, 4 fF on O and H and 3 fF on G.
 
-| Net | 0.5 um fingers, side 1 (fF) | side 2 (fF) | wide fingers, side 1 (fF) | side 2 (fF) |
-|---|---|---|---|---|
-| L | 47.5 | 47.6 | 27.3 | 26.8 |
-| Y | 21.2 | 19.0 | 21.3 | 18.9 |
-| O | 26.7 | 26.4 | 26.4 | 26.1 |
-| H | 24.7 | 24.7 | 24.6 | 24.4 |
-| K | 29.3 | 29.2 | 29.1 | 29.1 |
-| G | 14.7 | 14.7 | 13.8 | 13.9 |
+| Net | Side 1 (fF) | Side 2 (fF) |
+|---|---|---|
+| L | 27.6 | 27.2 |
+| Y | 22.1 | 20.8 |
+| O | 22.1 | 22.2 |
+| H | 22.1 | 21.8 |
+| K | 29.0 | 29.3 |
+| G | 9.0 | 7.9 |
+
+O and H lost about 4 and 3 fF when the NMOS row of the input switches went (see the note Core: the charge that the clocked core drew from TAP), and G lost 5 fF.
 
 | Figure (osloop bench), extracted core | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| settle_margin_ns | at least 0 | 11.04 | 10.45 | 9.28 |
-| settle_margin_ns, 20 fF more on each side of Y, L, O and H | at least 0 | 1.38 | 0.51 | 3.65 |
-| tracking_gain | 3 to 6 | 4.10 | 4.00 | 3.66 |
-| core_idd_ua | | 38.21 | 29.42 | 48.76 |
+| settle_margin_ns | at least 0 | 1.69 | 6.85 | 3.34 |
+| tracking_gain | 3 to 6 | 3.98 | 3.84 | 3.58 |
+| core_idd_ua | | 38.58 | 29.83 | 49.44 |
 
-The first, third and fourth rows come from `signoff sim signoff/sugar_lift.toml osloop --corner CORNER` with the hold capacitors cleared to VSS and the aux load sources cut while ENA is low (core-enable-common-mode.md), and the eleven-cell tracking chain in the phase generator. The second row is the same bench with eight 20 fF capacitors added to VSS, in a scratch copy (core-supply-current.md). Before the enable change the whole sign-off gave 9.70, 10.01 and 12.59 ns, and with the poly-line tracking delay that was tried before the chain, 7.47, 4.22 and 10.86 ns.
+These come from the sign-off run in CI on 070969b. With the layout before that change the margins were 11.16, 10.77 and 8.24 ns. The first offset phase after the bench's correction step now ends about 0.15 mV (tt) from its final value, inside the 1% band but close to it, because the loop overshoots slightly and creeps back. The margin with 20 fF more on each loop node was measured only on the earlier layout (1.38, 0.51 and 3.65 ns, core-supply-current.md) and not on this one.
 
-The difference between the coupling of the two nets of a pair to the clocked nets, summed over those nets, is below. The note on clocked routing past the latch nodes lists it net by net.
+The difference between the coupling of the two nets of a pair to the clocked nets, summed over those nets, is below, for the layout before the channel shields, and for the present one from build/extracted/core.spice of 070969b. The keeper nodes KS1 and KS2 are no longer counted as clocked, since each now holds a diode level and reaches only its own drain node. The note on clocked routing past the latch nodes lists the older layout net by net.
 
 | Pair | Before the shields (fF) | Present (fF) |
 |---|---|---|
-| L1/L2 | 10.07 | 2.50 |
-| Y1/Y2 | 0.81 | 0.72 |
-| H1/H2 | 0.05 | 0.04 |
+| L1/L2 | 10.07 | 2.33 |
+| Y1/Y2 | 0.81 | 0.10 |
+| H1/H2 | 0.05 | 0.02 |
 | K1/K2 | 0.02 | 0.02 |
-| O1/O2 | 0.04 | 0.04 |
-| G1/G2 | 0.05 | 0.02 |
+| O1/O2 | 0.04 | 0.05 |
+| G1/G2 | 0.05 | 0.05 |
 
 Most of what is left on L comes from inside the rows. L2 couples 1.58 fF to DS2 and L1 1.28 fF to DS1, with cross terms of 0.92 fF and 0.49 fF, and L2 couples 0.34 fF more than L1 to the latch tail. The diode-load order and the single latch-tail and equalizer devices set these, so the channel shields do not reach them.

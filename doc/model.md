@@ -24,19 +24,19 @@ This is exact for a linear pump, because the capacitor that leaves takes its cha
 
 ## Parameters
 
-The model bench runs these decks at its corner through the sign-off's header and netlist, so the core is the extracted one. Every figure below is at tt from the model bench in CI on 1462547 (`signoff run signoff/sugar_lift.toml`).
+The model bench runs these decks at its corner through the sign-off's header and netlist, so the core is the extracted one. Every figure below is at tt from the model bench in CI on 070969b (`signoff run signoff/sugar_lift.toml`).
 
 | Parameter | Run | tt |
 |---|---|---|
 | ratio[0..15], R | model/decks/divider.sp, an operating point at each code with VOUT held at 2.80 V | ratio[8] 0.428564, R 1.400 MOhm |
-| offset | model/decks/trip.sp, divider, phase generator and core clocked, VOUT held 45 mV above the divider's own level at code 8 and falling 1 mV a period from 5.1 us after EN | trip point 2.8302 V, +12.93 mV at TAP |
-| static offset (printed only, at tt alone) | benches/offset.sp on the nominal core | +2.68 mV (before the offset bench's search moved, see the note Offset bench: the search started before the loop had settled) |
-| noise | benches/noise.sp, noise_total_mv (the .noise estimate with the sampled kT/C and input terms) | 0.513 mV |
-| tracking_ns | CLK rise to PHL rise in the trip record | 8.43 ns |
+| offset | model/decks/trip.sp, divider, phase generator and core clocked, VOUT held 45 mV above the divider's own level at code 8 and falling 1 mV a period from 5.1 us after EN | trip point 2.8062 V, +2.65 mV at TAP |
+| static offset (printed only, at tt alone) | benches/offset.sp on the nominal core | +2.66 mV |
+| noise | benches/noise.sp, noise_total_mv (the .noise estimate with the sampled kT/C and input terms) | 0.625 mV |
+| tracking_ns | CLK rise to PHL rise in the trip record | 8.71 ns |
 | Q(V), supply charge | pump deck written by model/blocks.tcl, one doubler on each held level of 2.2 to 3.0 V driven through and2_4 as by the phase generator, a toggle every fourth period | 9.00 pC and 20.12 pC at 2.80 V |
-| C, i_leak | the same deck, a free output sunk by 50 uA, droop between toggles | 723.4 pF, -1.4 nA |
+| C, i_leak | the same deck, a free output sunk by 50 uA, droop between toggles | 723.4 pF, -1.37 nA |
 
-C comes from the block run, not from the netlist. The offset is the clocked trip point rather than the offset bench's figure, because on the divider the core draws about 35 nA from TAP through 340 kOhm and TAP sits 12 mV low (see the note Model: the static offset missed the tap's charge). The noise is the .noise estimate of the tracking phase with the hold capacitors' sampled kT/C and the sampled input noise added, because every decision sees all three. The supply charge covers the doubler alone, so the model's i(vdd) column is the doubler's current and not the macro's.
+C comes from the block run, not from the netlist. The offset is the clocked trip point rather than the offset bench's figure, because the trip point on the divider includes whatever charge the clocked core draws from TAP through the string's 340 kOhm, which the offset bench's 30 kOhm source hides. Before the core's input stage was changed that was 12 mV (see the notes Model: the static offset missed the tap's charge, and Core: the charge that the clocked core drew from TAP), and now the two agree within 0.02 mV. The noise is the .noise estimate of the tracking phase with the hold capacitors' sampled kT/C and the sampled input noise added, because every decision sees all three. The supply charge covers the doubler alone, so the model's i(vdd) column is the doubler's current and not the macro's.
 
 ## Agreement
 
@@ -44,16 +44,16 @@ The model bench runs the function bench's deck on the transistors beside the blo
 
 | Figure | Model | Transistors |
 |---|---|---|
-| vout_mean, V | 2.8359 | 2.8322 |
-| ripple_mv | 14.32 | 12.31 |
-| pump_duty_pct | 15.0 | 16.0 |
-| error_mv | 3.61 | |
+| vout_mean, V | 2.8106 | 2.8094 |
+| ripple_mv | 15.63 | 13.01 |
+| pump_duty_pct | 15.0 | 15.4 |
+| error_mv | 1.21 | |
 
-These figures are from the model bench in CI on 1462547, with the phase generator's RTL and the routed netlist generated from it. With the .noise figure alone as the decision noise (0.26 mV), the same bench had read 2.8345 V against 2.8322 V (error 2.3 mV, `signoff sim signoff/sugar_lift.toml model --corner tt -j 1` on 8e4586d, with and2_2 pump gates). In CI the function deck took 373 CPU seconds. The rest of the difference is likely the trip point's creep in the whole macro, which the function record shows rising by about 6 mV from 4.6 to 6.4 us while the trip run settles, and the pump's transfer within the offset phase, which the trip run leaves out.
+These figures are from the model bench in CI on 070969b, with the phase generator's RTL and the routed netlist generated from it. In that run the function deck took 780 CPU seconds, on a machine where every whole-macro run took about 3.2 times its CPU time in earlier CI runs. Before the core's input stage was changed the same bench read 2.8359 V against 2.8322 V (3.6 mV, CI on b49debc), and much of that was the trip point's creep in the whole macro while TAP settled under the core's charge.
 
 ## Corners
 
-The block runs at the three corners come from `signoff sim signoff/sugar_lift.toml model --corner tt,ss_cold,ff_hot -D model_mode=blocks -j 6`, the first step of `make yield JOBS=6` on 2235b5d. The offset bench runs at tt only (see the note Model: the offset bench does not bracket a trip point at ss_cold).
+The block runs at the three corners come from `signoff sim signoff/sugar_lift.toml model --corner tt,ss_cold,ff_hot -D model_mode=blocks -j 6`, the first step of `make yield JOBS=6` on 2235b5d, on the core before 070969b, and were not run again at ss_cold and ff_hot since. At tt the trip point is now 2.8062 V and the offset +2.65 mV (see Parameters). The offset bench runs at tt only (see the note Model: the offset bench does not bracket a trip point at ss_cold).
 
 | Parameter | tt | ss_cold | ff_hot |
 |---|---|---|---|
@@ -69,7 +69,7 @@ The block runs at the three corners come from `signoff sim signoff/sugar_lift.to
 | supply charge at 2.8 V, pC | 20.12 | 12.50 | 25.69 |
 | step on the free output, mV | 12.56 | 6.79 | 18.05 |
 
-With these parameters and the typical-trim code held, the model reads close to the regulate bench of the transistors (figures of the model from model_backend::measure with a 16 us run and noise seed 1, in a scratch Tcl loop over the parameter files of `make yield` on 2235b5d; those of the transistors from the results table of the README, CI on 1462547):
+On the core before 070969b, with these parameters and the typical-trim code held, the model reads close to the regulate bench of the transistors (figures of the model from model_backend::measure with a 16 us run and noise seed 1, in a scratch Tcl loop over the parameter files of `make yield` on 2235b5d; those of the transistors from the results table of the README, CI on 1462547):
 
 | Corner, load | Model, code 10, V | Transistors, code 10, V |
 |---|---|---|
@@ -80,11 +80,11 @@ With these parameters and the typical-trim code held, the model reads close to t
 | ff_hot, 5 uA | 2.8040 | 2.8020 |
 | ff_hot, 50 uA | 2.8006 | 2.7977 |
 
-Note that the model's run starts from enable and the regulate bench from the running state, and the windows differ, so this is a check and not a row.
+This check was not repeated on the present core. Note that the model's run starts from enable and the regulate bench from the running state, and the windows differ, so this is a check and not a row.
 
 ## Trim yield
 
-model/yield.tcl runs the production procedure (trim::run with model_backend::measure) on 1000 fixed-seed samples. Each sample draws an offset and a divider error from normal distributions with the mean and sigma of the mismatch runs, applies both alike at every corner, trims at tt and 25 uA, and then holds the code at each corner at 5 and 50 uA, the loads of the trimmed-output row. The corner columns of build/yield/samples.csv hold the output farther from 2.80 V of the two.
+model/yield.tcl runs the production procedure (trim::run with model_backend::measure) on 1000 fixed-seed samples. Each sample draws an offset and a divider error from normal distributions with the mean and sigma of the mismatch runs, applies both alike at every corner, trims at tt and 25 uA, and then holds the code at each corner at 5 and 50 uA, the loads of the trimmed-output row. The corner columns of build/yield/samples.csv hold the output farther from 2.80 V of the two. The figures below were taken on the core before 070969b and have not been run on the present core (an open item).
 
 | Input | Run | Figure |
 |---|---|---|
@@ -104,18 +104,18 @@ These figures come from `make yield JOBS=6` on 2235b5d, whose last step stopped 
 
 ## Load step
 
-model/loadstep.tcl runs the model at tt and the typical-trim code (10) from enable at 5 uA, steps the load to 50 uA at 20 us and back to 5 uA at 60 us, and stops at 100 us. It writes build/loadstep/record.txt (time, vout, iload) and a summary.
+model/loadstep.tcl runs the model at tt and the typical-trim code (9) from enable at 5 uA, steps the load to 50 uA at 20 us and back to 5 uA at 60 us, and stops at 100 us. It writes build/loadstep/record.txt (time, vout, iload) and a summary.
 
 | Figure | Result |
 |---|---|
-| mean at 5 uA before the step | 2.8001 V |
-| mean at 50 uA | 2.7969 V |
-| mean at 5 uA after the step | 2.8007 V |
-| lowest output within 2 us of the rise, below the mean before it | 11.1 mV |
-| highest output within 2 us of the fall, above the mean at 50 uA | 9.6 mV |
+| mean at 5 uA before the step | 2.7952 V |
+| mean at 50 uA | 2.7913 V |
+| mean at 5 uA after the step | 2.7948 V |
+| lowest output within 2 us of the rise, below the mean before it | 11.6 mV |
+| highest output within 2 us of the fall, above the mean at 50 uA | 10.0 mV |
 | recovery after the rise and after the fall | 0 us |
 
-Recovery is the time after a step until the output stays inside the band that it settles in, taken over the last 10 us of that load and widened by three sigma of the decision noise at VOUT (3.5 mV at tt), so that single noisy decisions do not count as a departure. With the 2 mV of the first version and the larger noise figure, one peak late in the 50 uA stretch read as a recovery of 23.7 us. Pulse skipping has no loop filter to slew, so the first decision after the rise already pumps more often and the output never leaves that band. The droop and the overshoot are mostly the ripple itself (a 12.6 mV step at tt). These figures come from the steps of `make loadstep` on fae1f22 (`signoff sim signoff/sugar_lift.toml model --corner tt -D model_mode=blocks -j 1 --out build/loadstep/blocks`, then `tclsh model/loadstep.tcl build/loadstep`), without its layout rebuild.
+Recovery is the time after a step until the output stays inside the band that it settles in, taken over the last 10 us of that load and widened by three sigma of the decision noise at VOUT (4.3 mV at tt), so that single noisy decisions do not count as a departure. With the 2 mV of the first version and the larger noise figure, one peak late in the 50 uA stretch read as a recovery of 23.7 us. Pulse skipping has no loop filter to slew, so the first decision after the rise already pumps more often and the output never leaves that band. The droop and the overshoot are mostly the ripple itself (a 12.6 mV step at tt). These figures come from `make loadstep` on 070969b (`signoff sim signoff/sugar_lift.toml model --corner tt -D model_mode=blocks -j 1 --out build/loadstep/blocks`, then `tclsh model/loadstep.tcl build/loadstep`).
 
 ## Runs
 
@@ -144,4 +144,4 @@ The model run bench (model/run.sv, module sugar_lift_run) takes its plusargs:
 
 ## Limits of the model
 
-The offset is one number for each corner, so the trip point's slow rise after enable is not modelled. TAP follows VOUT at the string's ratio at once, although the capacitive divider holds the code-8 ratio for fast steps. At code 10 that is a difference of about 1.3% of a 12 mV step, which settles within 0.6 us. The mismatch of the yield run is applied alike at every corner.
+The offset is one number for each corner, so the trip point's slow rise after enable is not modelled. TAP follows VOUT at the string's ratio at once, although the capacitive divider holds the code-8 ratio for fast steps. At code 9 that is a difference of about 0.6% of a 12 mV step, which settles within 0.6 us. The mismatch of the yield run is applied alike at every corner.

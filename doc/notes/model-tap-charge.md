@@ -20,3 +20,5 @@ Read from the record of the trip deck at tt, run by hand through the sign-off's 
 The model's offset is now the trip point of that clocked run, referred to TAP: the output falls 1 mV a period from 5.1 us after enable, and the trip is halfway between the last latch that finds it high and the first that finds it low. At tt that is 2.8301 V, an offset of +12.89 mV at TAP, and the model reads 2.8345 V against 2.8320 V on the transistors (error_mv 2.58), from `signoff sim signoff/sugar_lift.toml model --corner tt -j 1`. The offset bench's figure is printed beside it as static_offset_mv.
 
 The shift is also the larger part of the open trip_offset item. The trim moves the code to 10 to correct it, and it holds at every corner only as far as the charge drawn from TAP scales with the string's current. The design itself was not changed here.
+
+The charge itself was cut later, in the core's input stage and keepers (note Core: the charge that the clocked core drew from TAP).
